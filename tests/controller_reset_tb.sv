@@ -1,0 +1,79 @@
+// Icarus reset test: every controller output must be known once pd has been asserted.
+`timescale 1ns/1ps
+
+module controller_reset_tb;
+
+    logic clk;
+    logic pd;
+    logic comp = 1'b0;
+    logic [7:0] bits = 8'h00;
+
+    logic [7:0] data, ptr;
+    logic valid, ready, sample, strobe_en, trim_amp, trim_drive, pol;
+
+    sar_ctrl controller (.*);
+
+    wire [22:0] outputs = {data, valid, ready, sample, strobe_en, ptr, trim_amp, trim_drive, pol};
+
+    int errors = 0;
+    int clocks = 0;
+    int ready_clock = 0;
+    int valid_clocks = 0;
+
+    task automatic check(input string where);
+        if ($isunknown(outputs)) begin
+            errors++;
+            $display("FAIL %s at %0t: outputs %b", where, $realtime, outputs);
+        end
+    endtask
+
+    // Clock held low in power-down
+    always #2 if (pd === 1'b0) clk = ~clk; else clk = 1'b0;
+
+    always @(posedge clk) begin
+        clocks++;
+        comp <= clocks[0];
+        bits <= bits + 8'd37;
+    end
+
+    always @(negedge clk) if (pd === 1'b0) begin
+        check("running");
+        if (ready && ready_clock == 0) ready_clock = clocks;
+        if (valid) valid_clocks++;
+    end
+
+    initial begin
+        $timeformat(-9, 1, " ns", 0);
+
+        // Supply ramp: pd unknown, then asserted
+        clk = 1'b0;
+        pd = 1'bx;
+        #1 pd = 1'b1;
+        #20 check("power-down");
+
+        // Wake through to a few conversions
+        #29 pd = 1'b0;
+        repeat (460) @(negedge clk);
+        if (ready_clock != 412) begin
+            errors++;
+            $display("FAIL ready on clock %0d, expected 412", ready_clock);
+        end
+        if (valid_clocks != 4) begin
+            errors++;
+            $display("FAIL %0d valid clocks, expected 4", valid_clocks);
+        end
+
+        // Power-down in the middle of a conversion
+        #1 pd = 1'b1;
+        #10 check("power-down during conversion");
+        if (sample !== 1'b1 || ready !== 1'b0 || ptr !== 8'h00) begin
+            errors++;
+            $display("FAIL reset state after pd: sample %b ready %b ptr %b", sample, ready, ptr);
+        end
+
+        if (errors == 0) $display("PASS controller reset test");
+        else $fatal(1, "%0d failures", errors);
+        $finish;
+    end
+
+endmodule
