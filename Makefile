@@ -11,9 +11,7 @@ SYNTH := build/synth/sar_ctrl.v build/synth/sar_ctrl.spice
 
 .PHONY: all synth reset-test clean
 
-LONG_DETECT := build/cosim_long_detect/sar_cosim.so build/cosim/controller_long_detect.inc
-
-all: $(COSIM) $(LONG_DETECT) synth
+all: $(COSIM) synth
 
 # vlnggen names the library after the first .v file and builds in the current folder
 $(COSIM): rtl/sar_cosim.v $(RTL)
@@ -22,18 +20,6 @@ $(COSIM): rtl/sar_cosim.v $(RTL)
 	cd build/cosim && ngspice vlnggen -- --build-jobs 1 \
 		../../rtl/sar_cosim.v ../../rtl/sar_ctrl.sv
 	test -f $@
-
-# The offset bench searches the trip point early in a 120-clock detect step.
-build/cosim_long_detect/sar_cosim.so: rtl/sar_cosim.v $(RTL)
-	rm -rf build/cosim_long_detect
-	mkdir -p build/cosim_long_detect
-	cd build/cosim_long_detect && ngspice vlnggen -- --build-jobs 1 -GDETECT_CYCLES=120 \
-		../../rtl/sar_cosim.v ../../rtl/sar_ctrl.sv
-	test -f $@
-
-build/cosim/controller_long_detect.inc: benches/controller.inc $(COSIM)
-	sed -e 's/^.subckt controller /.subckt controller_long_detect /' \
-		-e 's#build/cosim/sar_cosim.so#build/cosim_long_detect/sar_cosim.so#' $< > $@
 
 synth: $(SYNTH)
 

@@ -2,17 +2,17 @@
 .include ../cells/adc.sp
 .include ../build/synth/sar_ctrl.spice
 
-* supplies and references
-Vdd vdd 0 {vdd}
-Vref vref_source 0 0.6
+* supplies rise with pd high, as the macro requires
+Vdd vdd 0 pwl(0 0 20n {vdd})
+Vref vref_source 0 pwl(0 0 20n 0.6)
 Rref vref_source vref 10
-Vcm vcm_source 0 0.3
+Vcm vcm_source 0 pwl(0 0 20n 0.3)
 Rcm vcm_source vcm 10
 
 * clock keeps running while pd is high
 Vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
 Rclk clk_source clk 50
-Vpd pd_source 0 {vdd}
+Vpd pd_source 0 pwl(0 0 20n {vdd})
 Rpd pd_source pd 50
 
 * mid-scale input
@@ -39,14 +39,15 @@ Cdata0 data0 0 20f
 Cvalid valid 0 20f
 Cready ready 0 20f
 
-* The operating point can settle a latch in an arbitrary state, so the current is read
-* after 300 ns of transient with the clock toggling.
+* The current is read from a transient, after 300 ns with the clock toggling, because an
+* operating point alone can leave a latch in an arbitrary state.
+.option reltol=1e-3 method=trap
 .tran 1n 400n
-.meas tran idd_avg avg i(vdd) from=300n to=400n
-.meas tran iref_avg avg i(vref) from=300n to=400n
-.meas tran icm_avg avg i(vcm) from=300n to=400n
 .control
 run
+meas tran idd_avg avg i(vdd) from=300n to=400n
+meas tran iref_avg avg i(vref) from=300n to=400n
+meas tran icm_avg avg i(vcm) from=300n to=400n
 let idd_ua = -idd_avg*1e6
 let iref_ua = -iref_avg*1e6
 let icm_ua = -icm_avg*1e6

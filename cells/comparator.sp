@@ -93,8 +93,12 @@ XC6 vdd vss trim_drive_b polb pd enp comparator_nor3
 XC7 vdd vss trim_drive_b pol pd enn comparator_nor3
 XC8 vdd vss enp enpb comparator_inv
 XC9 vdd vss enn ennb comparator_inv
-XC10 vdd vss pd polb hbp comparator_nor2
-XC11 vdd vss pd pol hbn comparator_nor2
+* Both wells stay at vdd from power-down until the trim starts, so a well that was still
+* charging when pd fell cannot unbalance detect. released is set by trim_drive and cleared by pd.
+XC12 vdd vss pd released_b released comparator_nor2
+XC13 vdd vss trim_drive released released_b comparator_nor2
+XC10 vdd vss pd polb released_b hbp comparator_nor3
+XC11 vdd vss pd pol released_b hbn comparator_nor3
 
 * averagers
 XSAP outp ea sap vss sg13_lv_nmos w=1u l=0.13u ng=1 $ connects only during trim

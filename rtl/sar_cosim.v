@@ -1,12 +1,10 @@
 // Flat wrapper for d_cosim: one input and one output vector, most significant bit first.
-module sar_cosim #(
-    parameter DETECT_CYCLES = 8
-) (
+module sar_cosim (
     input  wire [10:0] inputs,
     output wire [22:0] outputs
 );
 
-    sar_ctrl #(.DETECT_CYCLES(DETECT_CYCLES)) controller (
+    sar_ctrl controller (
         .clk(inputs[10]),
         .pd(inputs[9]),
         .comp(inputs[8]),

@@ -95,8 +95,8 @@ module sar_ctrl #(
 
     assign votes_final = {1'b0, votes} + (VOTE_WIDTH+1)'(comp);
 
-    // Only the last seven decisions vote, so an odd count leaves no tie. A long
-    // detect step (the offset bench builds one) can search its trip point first.
+    // Only the last seven decisions vote, so an odd count leaves no tie, and a
+    // longer detect step may hold other inputs before them.
     always_ff @(posedge wake_clock or posedge reset)
         if (reset) begin
             count <= '0;

@@ -11,7 +11,7 @@ PERIOD = 4e-9
 STEP = 0.25e-9
 
 
-def synthetic(untrimmed, trimmed, *, slope=1, pol=1, flip=False):
+def synthetic(untrimmed, trimmed, *, slope=1, pol=1, flip=False, wrong=()):
     """Strobes every clock; a rising search before ready and another after it."""
     clocks = 300
     ready_clock = 150
@@ -30,7 +30,7 @@ def synthetic(untrimmed, trimmed, *, slope=1, pol=1, flip=False):
             differential = slope * (clock - 220) * 0.25e-3
         offset_now = untrimmed if clock < ready_clock else trimmed
         if strobing and not was_strobing:
-            comp = int((differential > offset_now) != flip)
+            comp = int(((differential > offset_now) != flip) != (clock in wrong))
         was_strobing = strobing
         table["time"].append(now)
         table["v(vdd)"].append(1.2)
@@ -82,3 +82,16 @@ def test_missing_column_fails():
 def test_missing_file_fails(tmp_path, capsys):
     assert offset.main(["offset_figures", str(tmp_path)]) == 1
     assert "Error" in capsys.readouterr().out
+
+
+def test_unresolved_decisions_near_the_trip_are_a_band():
+    # clock 224 lies just above the trimmed trip point and decides the wrong way
+    found = offset.figures(synthetic(3.1e-3, 0.6e-3, wrong=(224,)))
+    assert found["trimmed_mv"] == pytest.approx(0.6, abs=0.3)
+    assert found["trimmed_band_mv"] > 0
+    assert found["untrimmed_band_mv"] == 0
+
+
+def test_chatter_wider_than_the_band_fails():
+    with pytest.raises(BenchError, match="disagree"):
+        offset.figures(synthetic(3.1e-3, 0.6e-3, wrong=(236,)))

@@ -9,6 +9,8 @@ from ramp_figures import BenchError, column, crossings, read_table, value_at
 
 # inputs closer than this to equal belong to the detect clocks, not to a search
 EQUAL = 1e-6
+# widest band of unresolved, chattering decisions around the trip point
+CHATTER = 2e-3
 
 
 def decisions(table, level):
@@ -27,19 +29,22 @@ def decisions(table, level):
 
 
 def trip_point(search):
-    """The input at which the decisions of a rising search turn from 0 to 1."""
+    """The input at which the decisions of a rising search turn from 0 to 1, and the width of the band
+    in which they still chatter because the latch left a decision unresolved."""
     if len(search) < 4:
         raise BenchError(f"a search of {len(search)} strobes is too short")
     inputs = [differential for _, differential, _ in search]
     if any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
         raise BenchError("the search input does not rise from strobe to strobe")
-    turns = [index for index in range(1, len(search)) if search[index][2] != search[index - 1][2]]
-    if not turns:
-        raise BenchError(f"every decision of the search is {int(search[0][2])}: the trip point lies outside it")
-    if len(turns) > 1 or search[turns[0]][2] is False:
-        raise BenchError("the decisions do not turn once from 0 to 1 along the rising search")
-    index = turns[0]
-    return (inputs[index - 1] + inputs[index]) / 2
+    ones = [differential for _, differential, decision in search if decision]
+    zeros = [differential for _, differential, decision in search if not decision]
+    if not ones or not zeros:
+        raise BenchError(f"every decision of the search is {int(bool(ones))}: the trip point lies outside it")
+    lowest_one, highest_zero = min(ones), max(zeros)
+    band = max(highest_zero - lowest_one, 0.0)
+    if band > CHATTER:
+        raise BenchError(f"the decisions do not turn once from 0 to 1 along the rising search: they disagree over {band * 1e3:.3g} mV")
+    return (lowest_one + highest_zero) / 2, band
 
 
 def figures(table):
@@ -52,9 +57,13 @@ def figures(table):
     every = decisions(table, level)
     before = [entry for entry in every if entry[0] < ready[0] and abs(entry[1]) > EQUAL]
     after = [entry for entry in every if entry[0] > ready[0] and abs(entry[1]) > EQUAL]
+    untrimmed, untrimmed_band = trip_point(before)
+    trimmed, trimmed_band = trip_point(after)
     return {
-        "untrimmed_mv": trip_point(before) * 1e3,
-        "trimmed_mv": trip_point(after) * 1e3,
+        "untrimmed_mv": untrimmed * 1e3,
+        "trimmed_mv": trimmed * 1e3,
+        "untrimmed_band_mv": untrimmed_band * 1e3,
+        "trimmed_band_mv": trimmed_band * 1e3,
         "pol": float(value_at(time, column(table, "v(pol)"), ready[0]) > level),
     }
 
@@ -66,7 +75,7 @@ def main(argv):
     except BenchError as error:
         print(f"Error: offset figures: {error}")
         return 1
-    for name in ("untrimmed_mv", "trimmed_mv", "pol"):
+    for name in ("untrimmed_mv", "trimmed_mv", "untrimmed_band_mv", "trimmed_band_mv", "pol"):
         print(f"{name} = {found[name]:.6g}")
     return 0
 

@@ -33,3 +33,7 @@ After a 40 mV trim, the held well rose 20 mV in 10 us at ff_hot and 105 C, which
 ## Trim beyond the range at ss_cold
 
 At ss_cold the 60 mV cases ended 8 to 11 mV off at 1.08 V and 0 C. At the ss 105 C crossings they ended up to 18 mV off. The 40 mV cases at 1.32 V ended 4 to 5 mV off. The forward bias stayed under 0.16 V, so the floor clamp was never reached. The loop had not settled within the 1.2 us trim window, and this is still open.
+
+## Selected well released before the trim
+
+With the supplies rising from zero and pd high, the 2 pF hold capacitors had charged only to about 0.5 V when pd fell 30 ns later (offset bench, tt). The pd pull-ups then let go of the well that pol selects, so that well sat at 0.52 V through bias and detect. Its input device was forward-biased by 0.26 V and the preamplifier outputs stood 335 mV apart at equal inputs, so every detect decision was 1. The selected well is now held at vdd until trim_drive first rises, by a latch that pd clears. The bias phase gives the pull-ups 400 ns to finish charging.
