@@ -3,27 +3,29 @@ DAC bit cells: one conversion from PWL pointer, strobe, decision and done
 .param vdiff=0.1
 
 * supplies and references
-Vdd vdd 0 {vdd}
+* Supplies, references and inputs rise from zero in 0.5 ns with pd high, so the operating point
+* is all nodes at zero; at ss 0 C the operating point with the supplies up was not found.
+Vdd vdd 0 pwl(0 0 0.5n {vdd})
 Vss vss 0 0
-Vref vref_source 0 0.6
+Vref vref_source 0 pwl(0 0 0.5n 0.6)
 Rref vref_source vref 10
-Vcm vcm_source 0 0.3
+Vcm vcm_source 0 pwl(0 0 0.5n 0.3)
 Rcm vcm_source vcm 10
 
 * DC input, 0.1 V differential
-Vinp vinp_source 0 {0.3 + vdiff/2}
+Vinp vinp_source 0 pwl(0 0 0.5n {0.3 + vdiff/2})
 Rinp vinp_source vinp 100
-Vinn vinn_source 0 {0.3 - vdiff/2}
+Vinn vinn_source 0 pwl(0 0 0.5n {0.3 - vdiff/2})
 Rinn vinn_source vinn 100
 
 * clock and power-down
 Vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
 Rclk clk_source clk 50
-Vpd pd_drive 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+Vpd pd_drive 0 pwl(0 0 0.5n {vdd} 1n {vdd} 1.1n 0)
 Rpd pd_drive pd 1k
 
 * controller outputs, 150 ps after each clk_core edge, and the latch
-Vsample sample_drive 0 pwl(0 {vdd} 10.49n {vdd} 10.59n 0)
+Vsample sample_drive 0 pwl(0 0 0.5n {vdd} 10.49n {vdd} 10.59n 0)
 Rsample sample_drive sample 1k
 Vptr7 ptr7_drive 0 pwl(0 0 10.49n 0 10.59n {vdd} 14.49n {vdd} 14.59n 0)
 Rptr7 ptr7_drive ptr7 1k

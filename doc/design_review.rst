@@ -2,7 +2,8 @@ Design review of the awasar plan
 ================================
 
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete
-cases through it by hand. Their findings and the fix for each are below. The last column says which
+cases through it by hand. Their findings and the fix for each are below; findings 13 and 14 come from a
+second reading of the plan, in which nothing was simulated. The last column says which
 test or run covers a finding, whether it has run yet, and what it showed. A run named there is a
 ``signoff sim`` or ``signoff run`` of ``signoff/awasar.toml``, on the schematic.
 
@@ -21,69 +22,116 @@ test or run covers a finding, whether it has run yet, and what it showed. A run 
      - serious
      - One output stage per well, enabled by pol, swinging from the floor to within 10 mV of vdd.
        The other well is held at vdd by a PMOS.
-     - trim bench, cases 0, ±1 and ±5 mV and the wrong-polarity case. STATUS_1
+     - trim bench, cases 0, ±1 and ±5 mV and the wrong-polarity case.
+
+       Run (sim trim, tt, at 1.08 and 1.32 V, 0 and 105 C): ±40 mV trims were held with the selected well 0.26 to 0.31 V below vdd and left residuals within ±1.24 mV; ±1 and ±5 mV left 0.17 to 0.92 mV; with no offset the loop over-trimmed by 0.78 to 1.40 mV (the first stage's gain, see ``doc/failures/comparator.md``). With pol wrong for a 5 mV offset, the selected well moved only 1.4 to 3.4 mV from vdd and the offset stayed (5.2 to 5.4 mV): the loop does not run away.
    * - 2
      - Nothing bounds the well from below, so a trim beyond the range forward-biases the
        source-to-well diode by 0.65 to 0.78 V.
      - serious
      - A floor at the pair's common source less 0.33 V, taken from a replica of that node.
-     - trim bench at ±60 mV, row ``forward_bias``. STATUS_2
+     - trim bench at ±60 mV, row ``forward_bias``.
+
+       Full run: the largest forward bias over every case was 0.166 V at tt, 0.134 V at ss_cold and 0.116 V at ff_hot (worst of 1.08 and 1.32 V, 0 and 105 C). Met.
    * - 3
      - Finite error-amplifier gain leaves a residual of 4 to 14 mV against the original offset.
      - serious
      - DC gain of at least 60 dB at every corner, and a 0.5 mV finite-gain line in the offset budget.
-     - loop bench prints ``erramp_gain_db``; trim residuals. STATUS_3
+     - loop bench prints ``erramp_gain_db``; trim residuals.
+
+       Full run: with 40 mV of trim the loop bench printed 59.6 to 63.9 dB at tt, 61.1 to 66.4 dB at ss_cold and 57.3 to 60.4 dB at ff_hot, so 60 dB is missed at ff_hot and at tt 105 C 1.08 V (listed as ``erramp_gain``). The ±1 and ±5 mV trims left 0.12 to 1.28 mV at every corner, and no offset was over-trimmed by 0.78 to 1.86 mV.
    * - 4
      - The rows could pass with the trim broken: corner runs have no mismatch, the wake time was
        only the RTL count, and the hold deck held an untrimmed well at vdd.
      - serious
      - Ramp and wake rows run two fixed-seed mismatch samples at every corner; the trim bench prints
        residuals at the hold instant; the hold bench trims 40 mV first.
-     - row ``ramp`` with two samples at each corner; hold bench. STATUS_4
+     - row ``ramp`` with two samples at each corner; hold bench.
+
+       Full run: two samples a corner ran. tt gave 0.75 and 0.25 LSB, ff_hot 0.75 and 0.25 LSB, ss_cold 128 and 129 LSB (open, listed; the cause is in ``doc/failures/integration.md``). The hold bench trims 40 mV before it holds.
    * - 5
      - A slow ramp before the trim ends at one sign, so detect gives every die the same pol.
      - serious
      - The offset bench builds the controller with a long detect step, searches early in it, and
        holds the inputs equal for the last 16 detect clocks.
-     - offset bench prints ``pol`` beside both trip points. STATUS_5
+     - offset bench prints ``pol`` beside both trip points.
+
+       Full run: the bench prints ``pol`` beside the trip points. Of the samples that gave a value, 10 of 17 at tt and 12 of 25 at ff_hot had pol 0, and the rest pol 1; all 7 at ss_cold had pol 0, with untrimmed offsets of 2.0 to 9.5 mV (mean 6.6 mV), which points to a systematic offset at ss_cold that is not yet explained. The trimmed and untrimmed figures are voided by unresolved latch decisions and by runs that stop near balance (listed).
    * - 6
      - valid was a pulse on a changed code, so a first code of 0 or a steady input never raised it.
        Codes 0 and 255 were never run.
      - serious
      - valid pulses once on every load of the output register; the ramp includes x = 0.25 and 255.75.
-     - ramp bench, first and last points. STATUS_6
+     - ramp bench, first and last points.
+
+       Run (sim ramp, tt): the first (x = 0.25) and last (x = 255.75) points gave codes 0 and 255 with valid high.
    * - 7
      - At ss 1.08 V 0 C the CMOS gates passing 0.47 to 0.6 V conduct only near threshold.
      - serious
      - Switch sizes from DC sweeps at ss 1.08 V 0 C, PMOS bulks of the vref and sampling gates at
        vref, no series switch in the loop.
-     - switches bench at ss_cold. STATUS_7
+     - switches bench at ss_cold.
+
+       Run (sim switches, tt and ss_cold): sampling, reference and ground gates 124, 79 and 127 ohm at tt, and 833, 505 and 212 ohm at ss_cold at their worst point. The sampling gate at ss_cold is high; the model, which would show its cost in SNDR, is not built.
    * - 8
      - The DAC alone was held to 0.25 LSB in 1.1 ns, leaving 0.6 to 1.2 LSB at the strobe, and no
        ramp point sat near an early decision threshold.
      - serious
      - Bit cells take the decision straight from the comparator, which leaves at least 2.6 ns of
        settling; ramp points sit 0.25 LSB above multiples of 16 LSB.
-     - ramp bench at every corner; step deck of DAC and comparator at ss_cold. STATUS_8
+     - ramp bench at every corner; step deck of DAC and comparator at ss_cold.
+
+       Runs: the ramp at every corner (full run) and the step deck ``benches/step.sp`` at ss_cold (sim step, ss_cold), which converts x = 128.25 at 250 MHz and with a 64 ns clock. From the second trial on the top plates were within 0.4 LSB of their settled value at the strobe, but the first trial was 4.5 LSB short, and the latch took 1.4 to 1.8 ns to decide even on 119 to 455 mV, so three decisions were lost and the code was 139 against 128. Open and listed with the ss_cold ramp.
    * - 9
      - At ss_cold the averager stretches to about 146 ns, and 1 us of trim left 3% to 11% of the
        offset.
      - minor
      - 300 trim clocks, an unsettled-loop line of 0.5 mV, and a wake of 1.68 us.
-     - trim bench at ss_cold; loop bench crossover. STATUS_9
+     - trim bench at ss_cold; loop bench crossover.
+
+       Full run: at ss_cold the ±40 mV trims left 1.6 to 4.3 mV and the ±60 mV trims 2.3 to 18.1 mV at the hold instant, so the loop does not settle within 300 clocks there (open, listed as ``trim_settling``); the loop bench's crossover at ss_cold was 142 to 541 kHz.
    * - 10
      - CI needed about 190 CPU-minutes.
      - serious
      - A CPU budget for each bench, 180 CPU-minutes in all.
-     - each bench timed once at ss_cold, ``doc/bench_times.md``. STATUS_10
+     - each bench timed once at ss_cold, ``doc/bench_times.md``.
+
+       Timed once, mostly from the full run's run folders, in ``doc/bench_times.md``: the whole run is about three times the 180 CPU-minute budget, the ramp alone about 40 CPU-minutes a run. Listed as ``cpu_budget``.
    * - 11
      - The active power budget was about half the real figure.
      - serious
      - The SAR register moves into the bit cells, the controller gates its clocks, drivers are
        budgeted at 0.3 mW, about 0.7 mW in all.
-     - ramp bench ``power_mw`` at tt; logic power from the flow. STATUS_11
+     - ramp bench ``power_mw`` at tt; logic power from the flow.
+
+       Run (sim ramp, tt): 0.438 mW for the transistors at 25 MS/s, within the 1.2 mW row. The logic's power needs the flow, not run yet (listed).
    * - 12
      - With pd low while vdd ramps the controller is never reset.
      - minor
      - pd must be high while vdd ramps (a datasheet rule); the bias bench ramps vdd with pd high.
-     - bias bench; Icarus reset test. STATUS_12
+     - bias bench; Icarus reset test.
+
+       Runs: the bias bench ramps vdd with pd high (start-up 149 ns at tt, 166.7 ns at ss, 124.4 ns at ff, worst of four points each); the Icarus reset test (``logic_reset``) shows no unknown output after reset.
+   * - 13
+     - A decision that has not resolved when the pointer moves leaves the bit in its trial state and
+       keeps the next bit from its trial, so the next strobe compares against the same level again and
+       the code can be 64 LSB off with valid high.
+     - serious
+     - Each bit cell sets itself while the pointer is on it and it has not decided, and sets the next
+       bit as soon as the bit above decides. A cell the pointer has left takes no decision, since
+       done reaches a cell only as ``done AND strobe`` and the strobe ends before the pointer moves.
+     - own row ``late_decision``: the bit-cell bench withholds done on bits 3 and 0 and counts cells
+       that end other than these rules give.
+
+       Run (sim bitcells): 0 wrong cells at tt and ff_hot. The full run's ss_cold point lost its operating point; with the deck's supplies rising from zero it read 0 at ss_cold (sim bitcells, ss_cold).
+   * - 14
+     - The trim lives on a capacitor and is never refreshed, yet ready stayed high until pd, so a
+       user sampling for 100 us at 105 C could be 2 LSB off with every row met.
+     - serious
+     - A maximum sampling window: ready falls 2500 clocks (10 us) after it rose, conversions stop,
+       and the macro must be woken again. The datasheet states the window; its length must come
+       from the hold bench at the worst corner.
+     - own rows ``ready_window`` and ``codes_after_window`` from the Icarus bench, which runs one
+       wake 1000 clocks past the window; planted fault ``ready_after_window``.
+
+       Run (sim logic): ``ready_window_clocks`` = 2500 and ``codes_after_window`` = 0; with the planted fault the window reads 3500 clocks, so the row fails as it should. The 10 us length rests on the stretch drift figure: the hold bench gives 3.03 mV of drift in 10 us at ff_hot, so the length is provisional (listed as ``sampling_window``).

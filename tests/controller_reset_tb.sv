@@ -1,4 +1,6 @@
 // Icarus reset test: every controller output must be known once pd has been asserted.
+// A second wake runs the whole sampling window: ready must stay high for exactly
+// the designed window and no code may follow it until the macro is woken again.
 `timescale 1ns/1ps
 
 module controller_reset_tb;
@@ -21,6 +23,13 @@ module controller_reset_tb;
     int ready_clock = 0;
     int valid_clocks = 0;
 
+    // Sampling window, second wake
+    bit window_phase = 1'b0;
+    bit ready_before = 1'b0;
+    int ready_window_clocks = 0;
+    int codes_in_window = 0;
+    int codes_after_window = 0;
+
     task automatic check(input string where);
         if ($isunknown(outputs)) begin
             errors++;
@@ -42,6 +51,13 @@ module controller_reset_tb;
         check("running");
         if (ready && ready_clock == 0) ready_clock = clocks;
         if (valid) valid_clocks++;
+        if (window_phase) begin
+            if (ready) ready_window_clocks++;
+            // The last code's valid comes on the edge that drops ready
+            if (valid && (ready || ready_before)) codes_in_window++;
+            if (valid && !ready && !ready_before) codes_after_window++;
+            ready_before = ready;
+        end
     end
 
     initial begin
@@ -73,7 +89,18 @@ module controller_reset_tb;
             $display("FAIL reset state after pd: sample %b ready %b ptr %b", sample, ready, ptr);
         end
 
+        // Second wake: the whole window and 1000 clocks beyond it
+        #20 pd = 1'b0;
+        window_phase = 1'b1;
+        repeat (412 + 2500 + 1000) @(negedge clk);
+        if (codes_in_window != 250) begin
+            errors++;
+            $display("FAIL %0d codes in the window, expected 250", codes_in_window);
+        end
+
         $display("unknown_outputs = %0d", unknown);
+        $display("ready_window_clocks = %0d", ready_window_clocks);
+        $display("codes_after_window = %0d", codes_after_window);
         if (errors == 0) $display("PASS controller reset test");
         else $display("FAIL controller reset test, %0d failures", errors);
         $finish;

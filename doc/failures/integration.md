@@ -30,3 +30,35 @@ In one of two samples at tt, the decisions after the trim disagreed over about 0
 point (1, then 0, then 1). The latch leaves a decision unresolved there and comp keeps the one before
 (see `comparator.md`). The offset script now takes the trip point as the middle of that band, prints
 the band's width, and fails when the band is wider than 2 mV.
+
+## Decisions left at their trial value at ss_cold
+
+In the full run, both ss_cold ramp samples missed (worst errors 128 and 129 LSB). For every point below
+x = 112 the code was 128 or 129, so the MSB stayed 1; from x = 112.25 to 224.25 the codes came 15 to
+33 LSB high; and one sample gave 127 for x = 255.75. tt and ff_hot were within 0.75 LSB.
+The step deck (`benches/step.sp`, `signoff sim signoff/awasar.toml step --corner ss_cold`, schematic)
+converts x = 128.25 once at 250 MHz and once with a 64 ns clock, and reads the top plates, the latch
+input and done at each strobe. It found two causes:
+
+- The latch is slow at ss 1.08 V 0 C even for large inputs. done rose 1.39 to 1.82 ns after the
+  strobe with 119 to 455 mV at the latch input, and only in the next strobe (5.4 ns) with 10 mV. A bit
+  cell stores a decision only while done and the strobe are both high, so a done that rises within
+  about 0.2 ns of the strobe's end does not turn the cell over, and the bit keeps its trial value of 1.
+  Three 0 decisions on 35 to 48 mV at the top plates were lost this way, and the code was 139 at full
+  speed against 128 with the slow clock. The plan needs 0.5 mV resolved within 0.8 ns.
+- The first trial is late. At the first strobe the top plates stood at 19.3 mV against -1.1 mV settled
+  (4.5 LSB), because the MSB trial starts only after the sampling request, both sampling phases and the
+  plate enables have fallen, which at ss_cold leaves about 1 ns before the strobe. The later trials
+  settled to within 0.4 LSB of a 0.3 V step (strobe 2).
+
+This is the first attempt at the ss_cold ramp, and it is still open. The next steps are a faster
+latch (an NMOS regenerative stage that the PMOS input stage feeds, or a higher latch input level)
+and a first trial that starts a full clock before its strobe.
+
+## Bit-cell deck lost its operating point at ss_cold
+
+With the supplies already up at time zero, the bit-cell deck's operating point failed at ss 1.08 V
+0 C (gmin and source stepping both gave up, even with KLU), so the late_decision row had no figure
+there. The deck now raises its supplies, references, inputs, pd and sample from zero in 0.5 ns, as
+the whole-circuit decks do, and the row reads 0 at ss_cold (`signoff sim signoff/awasar.toml bitcells
+--corner ss_cold`).
