@@ -9,7 +9,7 @@ RTL := rtl/sar_ctrl.sv
 COSIM := build/cosim/sar_cosim.so
 SYNTH := build/synth/sar_ctrl.v build/synth/sar_ctrl.spice
 
-.PHONY: all synth reset-test clean
+.PHONY: all synth reset-test crossings clean
 
 all: $(COSIM) synth
 
@@ -51,3 +51,7 @@ reset-test: build/reset/controller_reset.vvp
 build/reset/controller_reset.vvp: tests/controller_reset_tb.sv $(RTL)
 	mkdir -p build/reset
 	iverilog -g2012 -o $@ tests/controller_reset_tb.sv $(RTL)
+
+# Shortest bench of each block at the crossings of the ranges, outside CI
+crossings: all
+	python3 tools/crossings.py

@@ -24,38 +24,59 @@ Rclk clk_source clk 50
 Vpd pd_drive 0 pwl(0 0 0.5n {vdd} 1n {vdd} 1.1n 0)
 Rpd pd_drive pd 1k
 
-* controller outputs, 150 ps after each clk_core edge, and the latch
-Vsample sample_drive 0 pwl(0 0 0.5n {vdd} 10.49n {vdd} 10.59n 0)
+* controller outputs and the latch
+* The controller moves its outputs lag after the clk edge that triggers them (clk_core delay
+* and flop), and the strobe follows the clock by slag. Both are taken as slow at 1.08 V and fast
+* at 1.32 V.
+.param lag={vdd < 1.14 ? 1.0n : (vdd > 1.26 ? 0.3n : 0.45n)}
+.param slag={vdd < 1.14 ? 0.35n : (vdd > 1.26 ? 0.18n : 0.24n)}
+
+* tracking ends on the falling edge at 12 ns, in the middle of the second sampling clock
+Vsample sample_drive 0 pwl(0 0 0.5n {vdd} {12n+lag} {vdd} {12n+lag+0.1n} 0 {46n+lag} 0 {46n+lag+0.1n} {vdd})
 Rsample sample_drive sample 1k
-Vptr7 ptr7_drive 0 pwl(0 0 10.49n 0 10.59n {vdd} 14.49n {vdd} 14.59n 0)
+
+* ptr7 rises at 10 ns while sample is still high, then one bit a clock
+Vptr7 ptr7_drive 0 pwl(0 0 {10n+lag} 0 {10n+lag+0.1n} {vdd} {18n+lag} {vdd} {18n+lag+0.1n} 0)
 Rptr7 ptr7_drive ptr7 1k
-Vptr6 ptr6_drive 0 pwl(0 0 14.49n 0 14.59n {vdd} 18.48n {vdd} 18.59n 0)
+Vptr6 ptr6_drive 0 pwl(0 0 {18n+lag} 0 {18n+lag+0.1n} {vdd} {22n+lag} {vdd} {22n+lag+0.1n} 0)
 Rptr6 ptr6_drive ptr6 1k
-Vptr5 ptr5_drive 0 pwl(0 0 18.48n 0 18.59n {vdd} 22.48n {vdd} 22.59n 0)
+Vptr5 ptr5_drive 0 pwl(0 0 {22n+lag} 0 {22n+lag+0.1n} {vdd} {26n+lag} {vdd} {26n+lag+0.1n} 0)
 Rptr5 ptr5_drive ptr5 1k
-Vptr4 ptr4_drive 0 pwl(0 0 22.48n 0 22.59n {vdd} 26.48n {vdd} 26.59n 0)
+Vptr4 ptr4_drive 0 pwl(0 0 {26n+lag} 0 {26n+lag+0.1n} {vdd} {30n+lag} {vdd} {30n+lag+0.1n} 0)
 Rptr4 ptr4_drive ptr4 1k
-Vptr3 ptr3_drive 0 pwl(0 0 26.48n 0 26.59n {vdd} 30.48n {vdd} 30.59n 0)
+Vptr3 ptr3_drive 0 pwl(0 0 {30n+lag} 0 {30n+lag+0.1n} {vdd} {34n+lag} {vdd} {34n+lag+0.1n} 0)
 Rptr3 ptr3_drive ptr3 1k
-Vptr2 ptr2_drive 0 pwl(0 0 30.48n 0 30.59n {vdd} 34.48n {vdd} 34.59n 0)
+Vptr2 ptr2_drive 0 pwl(0 0 {34n+lag} 0 {34n+lag+0.1n} {vdd} {38n+lag} {vdd} {38n+lag+0.1n} 0)
 Rptr2 ptr2_drive ptr2 1k
-Vptr1 ptr1_drive 0 pwl(0 0 34.48n 0 34.59n {vdd} 38.48n {vdd} 38.59n 0)
+Vptr1 ptr1_drive 0 pwl(0 0 {38n+lag} 0 {38n+lag+0.1n} {vdd} {42n+lag} {vdd} {42n+lag+0.1n} 0)
 Rptr1 ptr1_drive ptr1 1k
-Vptr0 ptr0_drive 0 pwl(0 0 38.48n 0 38.59n {vdd} 42.48n {vdd} 42.59n 0)
+Vptr0 ptr0_drive 0 pwl(0 0 {42n+lag} 0 {42n+lag+0.1n} {vdd} {46n+lag} {vdd} {46n+lag+0.1n} 0)
 Rptr0 ptr0_drive ptr0 1k
-Vstrobe strobe_drive 0 pwl(0 0 12.24n 0 12.34n {vdd} 14.24n {vdd} 14.34n 0 16.23n 0 16.34n {vdd}
-+ 18.23n {vdd} 18.34n 0 20.23n 0 20.34n {vdd} 22.23n {vdd} 22.34n 0 24.23n 0 24.34n {vdd}
-+ 26.23n {vdd} 26.34n 0 28.23n 0 28.34n {vdd} 30.23n {vdd} 30.34n 0 32.23n 0 32.34n {vdd}
-+ 34.23n {vdd} 34.34n 0 36.23n 0 36.34n {vdd} 38.23n {vdd} 38.34n 0 40.23n 0 40.34n {vdd}
-+ 42.23n {vdd} 42.34n 0)
+
+* strobes in the low phases from 16 ns, a whole period after tracking ends
+Vstrobe strobe_drive 0 pwl(0 0 {16n+slag} 0 {16n+slag+0.1n} {vdd} {18n+slag} {vdd} {18n+slag+0.1n} 0
++ {20n+slag} 0 {20n+slag+0.1n} {vdd} {22n+slag} {vdd} {22n+slag+0.1n} 0
++ {24n+slag} 0 {24n+slag+0.1n} {vdd} {26n+slag} {vdd} {26n+slag+0.1n} 0
++ {28n+slag} 0 {28n+slag+0.1n} {vdd} {30n+slag} {vdd} {30n+slag+0.1n} 0
++ {32n+slag} 0 {32n+slag+0.1n} {vdd} {34n+slag} {vdd} {34n+slag+0.1n} 0
++ {36n+slag} 0 {36n+slag+0.1n} {vdd} {38n+slag} {vdd} {38n+slag+0.1n} 0
++ {40n+slag} 0 {40n+slag+0.1n} {vdd} {42n+slag} {vdd} {42n+slag+0.1n} 0
++ {44n+slag} 0 {44n+slag+0.1n} {vdd} {46n+slag} {vdd} {46n+slag+0.1n} 0)
 Rstrobe strobe_drive strobe 1k
-Vcomp comp_drive 0 pwl(0 0 12.54n 0 12.64n {vdd} 16.54n {vdd} 16.64n 0 24.54n 0 24.64n {vdd}
-+ 28.54n {vdd} 28.64n 0 32.53n 0 32.63n {vdd} 36.53n {vdd} 36.63n 0)
+
+* decisions 1 0 0 1 0 1 0 0, done withheld on bits 3 and 0 and held past the strobe
+Vcomp comp_drive 0 pwl(0 0 {16n+slag+0.3n} 0 {16n+slag+0.3n+0.1n} {vdd}
++ {20n+slag+0.3n} {vdd} {20n+slag+0.3n+0.1n} 0 {28n+slag+0.3n} 0 {28n+slag+0.3n+0.1n} {vdd}
++ {32n+slag+0.3n} {vdd} {32n+slag+0.3n+0.1n} 0 {36n+slag+0.3n} 0 {36n+slag+0.3n+0.1n} {vdd}
++ {40n+slag+0.3n} {vdd} {40n+slag+0.3n+0.1n} 0)
 Rcomp comp_drive comp 1k
-Vdone done_drive 0 pwl(0 0 12.69n 0 12.79n {vdd} 14.29n {vdd} 14.39n 0 16.68n 0 16.79n {vdd}
-+ 18.29n {vdd} 18.39n 0 20.68n 0 20.79n {vdd} 22.29n {vdd} 22.39n 0 24.68n 0 24.79n {vdd}
-+ 26.29n {vdd} 26.39n 0 32.69n 0 32.79n {vdd} 34.28n {vdd} 34.38n 0 36.69n 0 36.79n {vdd}
-+ 38.28n {vdd} 38.38n 0)
+Vdone done_drive 0 pwl(0 0 {16n+slag+0.45n} 0 {16n+slag+0.45n+0.1n} {vdd}
++ {18n+slag+0.05n} {vdd} {18n+slag+0.05n+0.1n} 0 {20n+slag+0.45n} 0 {20n+slag+0.45n+0.1n} {vdd}
++ {22n+slag+0.05n} {vdd} {22n+slag+0.05n+0.1n} 0 {24n+slag+0.45n} 0 {24n+slag+0.45n+0.1n} {vdd}
++ {26n+slag+0.05n} {vdd} {26n+slag+0.05n+0.1n} 0 {28n+slag+0.45n} 0 {28n+slag+0.45n+0.1n} {vdd}
++ {30n+slag+0.05n} {vdd} {30n+slag+0.05n+0.1n} 0 {36n+slag+0.45n} 0 {36n+slag+0.45n+0.1n} {vdd}
++ {38n+slag+0.05n} {vdd} {38n+slag+0.05n+0.1n} 0 {40n+slag+0.45n} 0 {40n+slag+0.45n+0.1n} {vdd}
++ {42n+slag+0.05n} {vdd} {42n+slag+0.05n+0.1n} 0)
 Rdone done_drive done 1k
 
 Xclkgen vdd vss clk pd sample vss clk_core strobe_unused sample_e sample_eb sample_l sample_lb clkgen
@@ -71,17 +92,24 @@ XLC clk_core vss cparasitic c=20f
 * the default sparse solver loses the operating point of the DAC logic at ss 0 C
 .option klu
 
-.tran 50p 43n
+.save v(vdd) v(topp) v(topn) v(strobe) v(ptr0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.tran 50p 49n
 
 .control
 set num_threads=1
 run
 
+* the first strobe, and the output register's load when ptr0 falls
+meas tran supply find v(vdd) at=5n
+let half = supply/2
+meas tran first_strobe when v(strobe)=$&half rise=1
+meas tran load when v(ptr0)=$&half fall=1
+
 * code at the end of the conversion
 let code = 0
 foreach name d7 d6 d5 d4 d3 d2 d1 d0
   let level = 0
-  meas tran level find v($name) at=42.23n
+  meas tran level find v($name) at=$&load
   let code = 2*code + (level gt 0.5)
 end
 
@@ -104,8 +132,8 @@ let ideal_trial = (-vdiff + (2*128 - 256)/256*0.6)*1000
 let ideal_final = (-vdiff + (2*157 - 256)/256*0.6)*1000
 let top_trial = 1
 let top_final = 1
-meas tran top_trial find diff at=12.19n
-meas tran top_final find diff at=42.23n
+meas tran top_trial find diff at=$&first_strobe
+meas tran top_final find diff at=$&load
 let trial_mv = top_trial*1000
 let final_mv = top_final*1000
 let top_error_lsb = abs(trial_mv - ideal_trial)/(1200/256)

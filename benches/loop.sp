@@ -1,4 +1,4 @@
-* loop: body-trim loop gain with a Tian probe in the selected well
+* loop: body-trim loop gain, Tian probe between the comparator's hold and well ports
 
 .param offset=1m polv=1
 
@@ -7,13 +7,13 @@ Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Xbias vdd 0 pd vbp vbn bias
 
-* inputs at vcm with the offset in series with inp
+* inputs at vcm through the top-plate switches, offset in series with inp
 Vcm cm 0 0.3
 Vos shifted cm {offset}
 Rinp shifted inp 100
 Rinn cm inn 100
-XWI1 inp 0 cparasitic c=20f
-XWI2 inn 0 cparasitic c=20f
+Cinp inp 0 2p
+Cinn inn 0 2p
 
 * controls held in the trim state
 Vpol pol_s 0 {polv*vdd}
@@ -25,21 +25,28 @@ Rtd trim_drive_s trim_drive 100
 Vst strobe_s 0 0
 Rst strobe_s strobe 100
 
-* the comparator's three blocks wired as in the cell, with the wells split for the probes
-XPRE vdd 0 inp inn vbp wellp_load welln_load outp outn comparator_preamp
-XLAT vdd 0 outp outn strobe comp done comparator_latch
-XTRM vdd 0 inp inn outp outn vbp vbn pol trim_amp trim_drive pd wellp welln comparator_trim
+* The loop is broken at the cell's ports, where the drawn core's extracted loop is probed.
+Xdut vdd 0 inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done wellp welln holdp holdn comparator
 XLC comp 0 cparasitic c=12f
 XLD done 0 cparasitic c=12f
 
-* the whole cell, powered down: signoff brings in a cell's netlist only for an instance of it
-Xparked vdd 0 cm cm vdd 0 0 0 0 0 vdd parked_comp parked_done parked_wellp parked_welln comparator
-
 * Tian probes, only the selected one is excited
-Vprobep wellp_load wellp dc 0 ac {polv}
-Iprobep 0 wellp_load dc 0 ac 0
-Vproben welln_load welln dc 0 ac {1-polv}
-Iproben 0 welln_load dc 0 ac 0
+Vprobep wellp holdp dc 0 ac {polv}
+Iprobep 0 wellp dc 0 ac 0
+Vproben welln holdn dc 0 ac {1-polv}
+Iproben 0 welln dc 0 ac 0
+
+.option rshunt=1e12
+
+* Known state for the operating point: the latch's keepers hold comp low, the selected well
+* starts near its trimmed level and the other at vdd.
+.nodeset v(comp)=0 v(xdut.xlat.comp_n)=1.2 v(xdut.xlat.dummy)=0 v(xdut.xlat.dummy_n)=1.2
+.nodeset v(holdp)={vdd - polv*(0.01 + 7*abs(offset))}
+.nodeset v(wellp)={vdd - polv*(0.01 + 7*abs(offset))}
+.nodeset v(holdn)={vdd - (1-polv)*(0.01 + 7*abs(offset))}
+.nodeset v(welln)={vdd - (1-polv)*(0.01 + 7*abs(offset))}
+.nodeset v(xdut.xtrm.da)=0.33 v(xdut.xtrm.g1)=0.35 v(xdut.xtrm.vbp2)={vdd - 0.3}
+.nodeset v(xdut.outp)=0.25 v(xdut.outn)=0.25 v(xdut.xtrm.avp)=0.25 v(xdut.xtrm.avn)=0.25
 
 .control
 set num_threads=1
@@ -54,7 +61,13 @@ while n <= 4
   reset
   op
   let offset_mv = 1000*$offset_now
-  print offset_mv
+  let polarity = $pol_now
+  if $pol_now = 1
+    let well_v = v(holdp)
+  else
+    let well_v = v(holdn)
+  end
+  print offset_mv polarity well_v
 
   * voltage injection
   alter vprobep acmag=$pol_now
@@ -63,13 +76,13 @@ while n <= 4
   alter iproben acmag=0
   ac dec 20 100 1g
   if $pol_now = 1
-    let vx = v(wellp_load)
+    let vx = v(wellp)
     let ix = i(vprobep)
-    let forward = v(wellp)/(v(xtrm.ea_a)-v(xtrm.ea_b))
+    let forward = v(holdp)/(v(xdut.xtrm.ea_a)-v(xdut.xtrm.ea_b))
   else
-    let vx = v(welln_load)
+    let vx = v(welln)
     let ix = i(vproben)
-    let forward = v(welln)/(v(xtrm.ea_a)-v(xtrm.ea_b))
+    let forward = v(holdn)/(v(xdut.xtrm.ea_a)-v(xdut.xtrm.ea_b))
   end
   let erramp_gain_db = db(forward[0])
   print erramp_gain_db
@@ -82,10 +95,10 @@ while n <= 4
   alter iproben acmag=1-$pol_now
   ac dec 20 100 1g
   if $pol_now = 1
-    let vy = v(wellp_load)
+    let vy = v(wellp)
     let iy = i(vprobep)
   else
-    let vy = v(welln_load)
+    let vy = v(welln)
     let iy = i(vproben)
   end
   let vx = {$first}.vx
@@ -101,7 +114,7 @@ while n <= 4
     meas ac crossover_hz when magnitude=1 fall=1
     meas ac phase_cross find phase when magnitude=1 fall=1
     let phase_margin_deg = 180 + phase_cross
-    print phase_margin_deg
+    print crossover_hz phase_margin_deg
   else
     echo "loop gain below 1 at every frequency, no crossover"
   end

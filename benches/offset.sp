@@ -2,22 +2,27 @@
 .include ../cells/bias.sp
 .include ../cells/comparator.sp
 
-* The deck plays the controller: it strobes through a long detect step, takes pol from the
-* last seven decisions at equal inputs, then trims, holds and strobes again.
+* The deck plays the controller. It finds the untrimmed trip point by a successive-approximation
+* search early in a long detect step, holds the inputs equal for the last 16 detect clocks, takes
+* pol from the last seven of them, then trims, holds and searches again after ready.
 .param tclk=4n
 .param trelease=50n
-.param tdetect={trelease + 100*tclk}
-.param detect_clocks=120
-.param tsearch={tdetect + 8*tclk}
-.param tequal={tsearch + 96*tclk}
+* the wake counts repeat the controller's parameters, with a longer detect step
+.param bias_clocks=64 trim_clocks=330
+.param search_clocks=16
+.param tdetect={trelease + (2 + bias_clocks)*tclk}
+.param detect_clocks={search_clocks + 16}
 .param tdecide={tdetect + detect_clocks*tclk}
-.param thold={tdecide + 300*tclk}
+.param thold={tdecide + trim_clocks*tclk}
 .param tready={thold + 2*tclk}
 .param tafter={tready + 10*tclk}
-.param after_clocks=150
-.param tstop={tafter + after_clocks*tclk + 2*tclk}
-.param before=24m
-.param after=12m
+.param tstop={tafter + search_clocks*tclk + 2*tclk}
+.csparam tclk={tclk}
+.csparam tdetect={tdetect}
+.csparam tdecide={tdecide}
+.csparam tvote={tdecide - 7*tclk}
+.csparam tafter={tafter}
+.csparam tstop={tstop}
 
 * supplies rise with pd high
 Vdd vdd 0 pwl(0 0 20n {vdd})
@@ -27,7 +32,7 @@ Rpd pd_source pd 100
 
 * strobes in the low clock phase, during detect and after ready only
 Vstrobe_detect strobe_a 0 pulse(0 {vdd} {tdetect+tclk/2} 100p 100p {tclk/2-100p} {tclk} {detect_clocks})
-Vstrobe_after strobe_source strobe_a pulse(0 {vdd} {tafter+tclk/2} 100p 100p {tclk/2-100p} {tclk} {after_clocks})
+Vstrobe_after strobe_source strobe_a pulse(0 {vdd} {tafter+tclk/2} 100p 100p {tclk/2-100p} {tclk} {search_clocks})
 Rstrobe strobe_source strobe 100
 
 * trim controls: the output stage stops one clock before the amplifier
@@ -39,9 +44,8 @@ Vpol pol_source 0 0
 Rpol pol_source pol 100
 Vready ready 0 pwl(0 0 {tready} 0 {tready+100p} {vdd})
 
-* Both searches rise; the inputs are equal for the last 16 detect clocks and through the trim.
-Vsearch search 0 pwl(0 0 {tsearch} 0 {tsearch+100p} {-before} {tequal} {before} {tequal+100p} 0
-+ {tafter} 0 {tafter+100p} {-after} {tafter+after_clocks*tclk} {after} {tafter+after_clocks*tclk+100p} 0)
+* differential input, set by the searches between strobes
+Vsearch search 0 0
 Einp inp_source vcm_source search 0 0.5
 Einn inn_source vcm_source search 0 -0.5
 
@@ -52,28 +56,89 @@ Rinn inn_source inn 100
 Cinn inn 0 2p
 
 Xbias vdd 0 pd vbp vbn bias
-Xcomparator vdd 0 inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done wellp welln comparator
+Xcomparator vdd 0 inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done wellp welln wellp welln comparator
 
 * next stage: eight bit cells on comp and done
 Xload_comp comp 0 cparasitic c=25f $ eight bit-cell gates and wire
 Xload_done done 0 cparasitic c=25f $ eight bit-cell gates and wire
 
-.option reltol=1e-3 method=trap
+* reltol 1e-3 moved the trimmed trip point of one ff_hot sample from +5.16 to -2.58 mV and
+* stopped four of 30 ff_hot runs in the latch, so the searches need 1e-4 (1e-5 agrees within 0.05 mV)
+.option reltol=1e-4 method=trap
 .tran 1n {tstop}
-.save v(vdd) v(strobe) v(comp) v(inp_source) v(inn_source) v(ready) v(pol) v(wellp) v(welln)
+.save v(vdd) v(strobe) v(comp) v(pol) v(wellp) v(welln)
 
 .control
-* Control lines take no parameters: 930 ns is tdecide and 902 ns is seven clocks before it.
-stop when time = 930n
-run
-* comp holds each decision for a clock, so its mean over the last seven is the majority
-meas tran detect_mean avg v(comp) from=902n to=930n
-meas tran supply find v(vdd) at=925n
-let pol_level = supply * (detect_mean gt supply/2)
-alter vpol dc = $&pol_level
+set num_threads=1
+
+* Each step sets the input on a rising clock edge, half a period before its strobe, and reads
+* the held decision on the next edge. comp = 1 puts the trip point below the input.
+let failed = 0
+let search_start = tdetect
+let search_range = 48m
+let untrimmed = 0
+let trimmed = 0
+let pass = 0
+repeat 2
+  let guess = 0
+  let step = search_range/2
+  let k = 0
+  stop when time = $&search_start
+  if pass = 0
+    run
+  else
+    resume
+  end
+  repeat 16
+    alter vsearch dc = $&guess
+    let t_read = search_start + (k + 1)*tclk
+    stop when time = $&t_read
+    resume
+    let last = length(v(comp)) - 1
+    let level = v(comp)[last]/v(vdd)[last]
+    if level gt 0.2
+      if level lt 0.8
+        echo "Error: offset search step $&k left comp at $&level of vdd"
+        let failed = 1
+      end
+    end
+    if level gt 0.5
+      let guess = guess - step
+    else
+      let guess = guess + step
+    end
+    let step = step/2
+    let k = k + 1
+  end
+  if abs(guess) gt search_range - 4*step
+    echo "Error: offset search ended at $&guess V, at the edge of its range"
+    let failed = 1
+  end
+  if pass = 0
+    let untrimmed = guess
+
+    * equal inputs for the vote, then pol from the last seven decisions
+    alter vsearch dc = 0
+    stop when time = $&tdecide
+    resume
+    meas tran detect_mean avg v(comp) from=$&tvote to=$&tdecide
+    meas tran supply find v(vdd) at=$&tvote
+    let pol_level = supply * (detect_mean gt supply/2)
+    alter vpol dc = $&pol_level
+    let search_start = tafter
+    let search_range = 16m
+  else
+    let trimmed = guess
+  end
+  let pass = pass + 1
+end
 resume
-set wr_singlescale
-set wr_vecnames
-wrdata offset.txt v(vdd) v(strobe) v(comp) v(inp_source) v(inn_source) v(ready) v(pol) v(wellp) v(welln)
+
+if failed = 0
+  let untrimmed_mv = 1000*untrimmed
+  let trimmed_mv = 1000*trimmed
+  let pol_selected = pol_level gt supply/2
+  print untrimmed_mv trimmed_mv pol_selected
+end
 .endc
 .end

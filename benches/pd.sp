@@ -48,9 +48,13 @@ run
 meas tran idd_avg avg i(vdd) from=300n to=400n
 meas tran iref_avg avg i(vref) from=300n to=400n
 meas tran icm_avg avg i(vcm) from=300n to=400n
-let idd_ua = -idd_avg*1e6
-let iref_ua = -iref_avg*1e6
-let icm_ua = -icm_avg*1e6
-print idd_ua iref_ua icm_ua
+let vdd_ua = -idd_avg*1e6
+let vref_ua = -iref_avg*1e6
+let vcm_ua = -icm_avg*1e6
+print vdd_ua vref_ua vcm_ua
+
+* A supply that takes current back still counts, so the total adds magnitudes
+let idd_ua = abs(vdd_ua) + abs(vref_ua) + abs(vcm_ua)
+print idd_ua
 .endc
 .end

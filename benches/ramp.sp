@@ -7,11 +7,13 @@
 .param tconv={10*tclk}
 .param lsb={1.2/256}
 .param trelease=50n
-* first sampling clock: release, clock gate, reset synchroniser and 410 wake clocks
-.param twake={trelease + 413*tclk}
+* first sampling clock after release, clock gate, reset synchroniser and the wake; the counts
+* repeat the controller's parameters
+.param bias_clocks=64 detect_clocks=8 trim_clocks=330 hold_clocks=2
+.param twake={trelease + (3 + bias_clocks + detect_clocks + trim_clocks + hold_clocks)*tclk}
 * input moves in the middle of the decisions of the conversion before
 .param tstep={twake - 5*tclk}
-.param tstop={twake + 17*tconv + 2*tclk}
+.param tstop={twake + 16*tconv + 3*tclk}
 
 * ramp points: x = 16k + 0.25 for k = 0 to 14, then 255.75
 .param x0=0.25 x1=16.25 x2=32.25 x3=48.25 x4=64.25 x5=80.25 x6=96.25 x7=112.25
@@ -74,14 +76,16 @@ Cdata0 data0 0 20f
 Cvalid valid 0 20f
 Cready ready 0 20f
 
-* The whole macro runs for 2.4 us, so the tolerances are the simulator's defaults
-.option reltol=1e-3 method=trap
+* The whole macro runs for about 2 us, so the tolerances are the simulator's defaults
+.option reltol=1e-3 method=trap klu
 .tran 1n {tstop}
 .save v(vdd) v(pd) v(valid) v(ready) v(sample) v(vinp_source) v(vinn_source) v(vref_source) v(vcm_source)
 + v(wellp) v(welln) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + i(vdd) i(vref) i(vcm)
 
 .control
+* d_cosim would otherwise lower trtol to 1 for the whole circuit
+set xtrtol=7
 run
 let charge_vdd = integ(i(vdd))
 let charge_vref = integ(i(vref))

@@ -1,7 +1,7 @@
 * awasar step deck: DAC and comparator together, one conversion at full speed and one at a slow clock
-* The controller's outputs are PWL sources here: the pointer and the sampling request move 0.6 ns
-* after each rising clock edge at the pin, which is about the controller's delay behind clk_core at
-* ss_cold. The wells stay at vdd (no trim), so the deck reads settling, not offset. The slow run gives
+* The controller's outputs are PWL sources here: they move 0.6 ns after the clock edge at the pin
+* that triggers them, which is about the controller's delay behind clk_core at ss_cold. Tracking
+* ends on the falling edge in the middle of the second sample clock. The wells stay at vdd (no trim), so the deck reads settling, not offset. The slow run gives
 * the settled value of every trial; the full-speed run gives what the latch sees at its strobe.
 .include ../cells/adc.sp
 
@@ -14,10 +14,11 @@
 .param tdel=0.6n
 .param tramp=20n
 .param trelease=50n
-* first sampling edge: the bias has had 550 ns; the clock starts two cycles earlier
+* rising edge that starts the second sample clock: the bias has had 550 ns; the clock starts
+* two cycles earlier
 .param n0={floor(600n/tclk)}
 .param e0={tclk/2 + n0*tclk}
-.param tstop={e0 + 8*tclk + 1n}
+.param tstop={e0 + 9*tclk + 1n}
 
 * supplies rise from zero with pd high, as the macro requires
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -37,27 +38,27 @@ Vpd pd_source 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+100p} 0)
 Rpd pd_source pd 50
 
 * controller outputs
-Vsample sample_drive 0 pwl(0 0 {tramp} {vdd} {e0+tdel} {vdd} {e0+tdel+50p} 0
-+ {e0+8*tclk+tdel} 0 {e0+8*tclk+tdel+50p} {vdd})
+Vsample sample_drive 0 pwl(0 0 {tramp} {vdd} {e0+tclk/2+tdel} {vdd} {e0+tclk/2+tdel+50p} 0
++ {e0+9*tclk+tdel} 0 {e0+9*tclk+tdel+50p} {vdd})
 Rsample sample_drive sample 200
-Vstrobe_en strobe_en_drive 0 pwl(0 0 {e0+tdel} 0 {e0+tdel+50p} {vdd}
-+ {e0+8*tclk+tdel} {vdd} {e0+8*tclk+tdel+50p} 0)
+Vstrobe_en strobe_en_drive 0 pwl(0 0 {e0+tclk+tdel} 0 {e0+tclk+tdel+50p} {vdd}
++ {e0+9*tclk+tdel} {vdd} {e0+9*tclk+tdel+50p} 0)
 Rstrobe_en strobe_en_drive strobe_en 200
-Vptr7 ptr7_drive 0 pwl(0 0 {e0+tdel} 0 {e0+tdel+50p} {vdd} {e0+1*tclk+tdel} {vdd} {e0+1*tclk+tdel+50p} 0)
+Vptr7 ptr7_drive 0 pwl(0 0 {e0+tdel} 0 {e0+tdel+50p} {vdd} {e0+2*tclk+tdel} {vdd} {e0+2*tclk+tdel+50p} 0)
 Rptr7 ptr7_drive ptr7 200
-Vptr6 ptr6_drive 0 pwl(0 0 {e0+1*tclk+tdel} 0 {e0+1*tclk+tdel+50p} {vdd} {e0+2*tclk+tdel} {vdd} {e0+2*tclk+tdel+50p} 0)
+Vptr6 ptr6_drive 0 pwl(0 0 {e0+2*tclk+tdel} 0 {e0+2*tclk+tdel+50p} {vdd} {e0+3*tclk+tdel} {vdd} {e0+3*tclk+tdel+50p} 0)
 Rptr6 ptr6_drive ptr6 200
-Vptr5 ptr5_drive 0 pwl(0 0 {e0+2*tclk+tdel} 0 {e0+2*tclk+tdel+50p} {vdd} {e0+3*tclk+tdel} {vdd} {e0+3*tclk+tdel+50p} 0)
+Vptr5 ptr5_drive 0 pwl(0 0 {e0+3*tclk+tdel} 0 {e0+3*tclk+tdel+50p} {vdd} {e0+4*tclk+tdel} {vdd} {e0+4*tclk+tdel+50p} 0)
 Rptr5 ptr5_drive ptr5 200
-Vptr4 ptr4_drive 0 pwl(0 0 {e0+3*tclk+tdel} 0 {e0+3*tclk+tdel+50p} {vdd} {e0+4*tclk+tdel} {vdd} {e0+4*tclk+tdel+50p} 0)
+Vptr4 ptr4_drive 0 pwl(0 0 {e0+4*tclk+tdel} 0 {e0+4*tclk+tdel+50p} {vdd} {e0+5*tclk+tdel} {vdd} {e0+5*tclk+tdel+50p} 0)
 Rptr4 ptr4_drive ptr4 200
-Vptr3 ptr3_drive 0 pwl(0 0 {e0+4*tclk+tdel} 0 {e0+4*tclk+tdel+50p} {vdd} {e0+5*tclk+tdel} {vdd} {e0+5*tclk+tdel+50p} 0)
+Vptr3 ptr3_drive 0 pwl(0 0 {e0+5*tclk+tdel} 0 {e0+5*tclk+tdel+50p} {vdd} {e0+6*tclk+tdel} {vdd} {e0+6*tclk+tdel+50p} 0)
 Rptr3 ptr3_drive ptr3 200
-Vptr2 ptr2_drive 0 pwl(0 0 {e0+5*tclk+tdel} 0 {e0+5*tclk+tdel+50p} {vdd} {e0+6*tclk+tdel} {vdd} {e0+6*tclk+tdel+50p} 0)
+Vptr2 ptr2_drive 0 pwl(0 0 {e0+6*tclk+tdel} 0 {e0+6*tclk+tdel+50p} {vdd} {e0+7*tclk+tdel} {vdd} {e0+7*tclk+tdel+50p} 0)
 Rptr2 ptr2_drive ptr2 200
-Vptr1 ptr1_drive 0 pwl(0 0 {e0+6*tclk+tdel} 0 {e0+6*tclk+tdel+50p} {vdd} {e0+7*tclk+tdel} {vdd} {e0+7*tclk+tdel+50p} 0)
+Vptr1 ptr1_drive 0 pwl(0 0 {e0+7*tclk+tdel} 0 {e0+7*tclk+tdel+50p} {vdd} {e0+8*tclk+tdel} {vdd} {e0+8*tclk+tdel+50p} 0)
 Rptr1 ptr1_drive ptr1 200
-Vptr0 ptr0_drive 0 pwl(0 0 {e0+7*tclk+tdel} 0 {e0+7*tclk+tdel+50p} {vdd} {e0+8*tclk+tdel} {vdd} {e0+8*tclk+tdel+50p} 0)
+Vptr0 ptr0_drive 0 pwl(0 0 {e0+8*tclk+tdel} 0 {e0+8*tclk+tdel+50p} {vdd} {e0+9*tclk+tdel} {vdd} {e0+9*tclk+tdel+50p} 0)
 Rptr0 ptr0_drive ptr0 200
 Vtrim_amp trim_amp 0 0
 Vtrim_drive trim_drive 0 0

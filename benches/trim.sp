@@ -1,33 +1,54 @@
 * trim: wake, body trim and hold with injected offsets
 
+* the wake counts repeat the controller's parameters
+.param tclk=4n trelease=50n
+.param sync_clocks=2 bias_clocks=64 detect_clocks=8 trim_clocks=330
+.param tdetect={trelease + (sync_clocks + bias_clocks)*tclk}
+.param ttrim={tdetect + detect_clocks*tclk}
+.param thold={ttrim + trim_clocks*tclk}
+.param tready={thold + 2*tclk}
+.param tread={tready + 40n}
+.param tstep={tready + 60n}
+.param tgain={tready + 100n}
+.param tstop={tready + 110n}
+.csparam ttrim={ttrim}
+.csparam thold={thold}
+.csparam tread={tread}
+.csparam tgain={tgain}
+.csparam tstop={tstop}
+.csparam trelease={trelease}
+.csparam tearly={ttrim + 100n}
+.csparam tmiddle={(ttrim + thold)/2}
 .param offset=0 polv=1
 
-* supplies and bias
-Vdd vdd 0 {vdd}
+* supplies rise with pd high
+Vdd vdd 0 pwl(0 0 20n {vdd})
+Vcm cm 0 pwl(0 0 20n 0.3)
+Vpd pd_s 0 pwl(0 0 20n {vdd} {trelease} {vdd} {trelease+100p} 0)
+Rpd pd_s pd 100
 Xbias vdd 0 pd vbp vbn bias
 
-* inputs at vcm, offset in series with inp, a 2 mV step after the hold for the gain
-Vcm cm 0 0.3
+* inputs at vcm through the top-plate switches, offset in series with inp, 2 mV step after ready
 Vos shifted cm {offset}
-Vstep stepped shifted pwl(0 0 1700n 0 1700.1n 2m)
+Vstep stepped shifted pwl(0 0 {tstep} 0 {tstep+100p} 2m)
 Rinp stepped inp 100
 Rinn cm inn 100
-XWI1 inp 0 cparasitic c=20f
-XWI2 inn 0 cparasitic c=20f
+Cinp inp 0 2p
+Cinn inn 0 2p
 
-* controls: pd falls at 10 ns, bias 400 ns, detect 32 ns, trim 1200 ns, then hold
-Vpd pd_s 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
-Rpd pd_s pd 100
-Vpol pol_s 0 pwl(0 0 438n 0 438.1n {polv*vdd})
-Rpol pol_s pol 100
-Vta trim_amp_s 0 pwl(0 0 442n 0 442.1n {vdd} 1646n {vdd} 1646.1n 0)
-Rta trim_amp_s trim_amp 100
-Vtd trim_drive_s 0 pwl(0 0 442n 0 442.1n {vdd} 1642n {vdd} 1642.1n 0)
-Rtd trim_drive_s trim_drive 100
-Vst strobe_s 0 0
+* strobes in the low clock phase during detect
+Vst strobe_s 0 pulse(0 {vdd} {tdetect+tclk/2} 100p 100p {tclk/2-100p} {tclk} {detect_clocks})
 Rst strobe_s strobe 100
 
-Xdut vdd 0 inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done wellp welln comparator
+* pol from detect, then trim and hold: the output stage stops one clock before the amplifier
+Vpol pol_s 0 pwl(0 0 {ttrim} 0 {ttrim+100p} {polv*vdd})
+Rpol pol_s pol 100
+Vta trim_amp_s 0 pwl(0 0 {ttrim} 0 {ttrim+100p} {vdd} {thold+tclk} {vdd} {thold+tclk+100p} 0)
+Rta trim_amp_s trim_amp 100
+Vtd trim_drive_s 0 pwl(0 0 {ttrim} 0 {ttrim+100p} {vdd} {thold} {vdd} {thold+100p} 0)
+Rtd trim_drive_s trim_drive 100
+
+Xdut vdd 0 inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done wellp welln wellp welln comparator
 
 * bit-cell inputs and wire on the outputs
 XLC comp 0 cparasitic c=12f
@@ -35,10 +56,11 @@ XLD done 0 cparasitic c=12f
 
 .control
 set num_threads=1
-save v(wellp) v(welln) v(xdut.outp) v(xdut.outn) v(xdut.xpre.tail)
+save v(wellp) v(welln) v(xdut.outp) v(xdut.outn) v(xdut.xpre.tail) v(xdut.xtrm.g1) v(xdut.xtrm.da)
 set offsets = ( 0 0.001 -0.001 0.005 -0.005 0.04 -0.04 0.06 -0.06 0.005 )
 set pols = ( 1 1 0 1 0 1 0 1 0 0 )
 let worst = 0
+let worst_residual = 0
 let n = 1
 while n <= 10
   set offset_now = $offsets[$&n]
@@ -46,16 +68,16 @@ while n <= 10
   alterparam offset = $offset_now
   alterparam polv = $pol_now
   reset
-  tran 0.5n 1780n
+  tran 0.5n $&tstop 0 1n
   let difference = v(xdut.outp)-v(xdut.outn)
   let bias_p_t = v(xdut.xpre.tail)-v(wellp)
   let bias_n_t = v(xdut.xpre.tail)-v(welln)
-  meas tran diff_hold find difference at=1690n
-  meas tran diff_step find difference at=1770n
-  meas tran wellp_v find v(wellp) at=1690n
-  meas tran welln_v find v(welln) at=1690n
-  meas tran bias_p max bias_p_t from=0 to=1780n
-  meas tran bias_n max bias_n_t from=0 to=1780n
+  meas tran diff_hold find difference at=$&tread
+  meas tran diff_step find difference at=$&tgain
+  meas tran wellp_v find v(wellp) at=$&tread
+  meas tran welln_v find v(welln) at=$&tread
+  meas tran bias_p max bias_p_t from=$&ttrim to=$&tstop
+  meas tran bias_n max bias_n_t from=$&ttrim to=$&tstop
   let gain = (diff_hold - diff_step)/2m
   let residual_mv = -1000*diff_hold/gain
   let offset_mv = 1000*$offset_now
@@ -64,19 +86,36 @@ while n <= 10
   if bias_n > bias_p
     let peak_bias_v = bias_n
   end
-  print offset_mv
-  print polarity
-  print residual_mv
-  print wellp_v
-  print welln_v
-  print peak_bias_v
-  print gain
+  print offset_mv polarity residual_mv wellp_v welln_v peak_bias_v gain
+
+  * with no offset, the terms behind an over-trim
+  if n = 1
+    let overdrive = v(xdut.xtrm.g1)-v(xdut.xtrm.da)
+    meas tran g1_da_early find overdrive at=$&tearly
+    meas tran g1_da_middle find overdrive at=$&tmiddle
+    meas tran g1_da_hold find overdrive at=$&thold
+    meas tran well_early find v(wellp) at=$&tearly
+    meas tran well_middle find v(wellp) at=$&tmiddle
+    meas tran well_hold find v(wellp) at=$&thold
+    meas tran diff_early find difference at=$&tearly
+    meas tran diff_middle find difference at=$&tmiddle
+    meas tran diff_end find difference at=$&thold
+  end
   if peak_bias_v > worst
     let worst = peak_bias_v
+  end
+  * the wrong-polarity case keeps its own small offset by design
+  if abs(offset_mv) < 41
+    if n < 10
+      if abs(residual_mv) > worst_residual
+        let worst_residual = abs(residual_mv)
+      end
+    end
   end
   let n = n + 1
 end
 let forward_bias_v = worst
-print forward_bias_v
+let residual_worst_mv = worst_residual
+print forward_bias_v residual_worst_mv
 .endc
 .end

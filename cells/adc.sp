@@ -12,7 +12,7 @@ Xbias vdd vss pd vbp vbn bias
 Xclkgen vdd vss clk pd sample strobe_en clk_core strobe sample_e sample_eb sample_l sample_lb clkgen
 
 * The comparator sees the N top plate on inp, so a decision of 1 keeps the bit
-Xcomparator vdd vss topn topp vbp vbn strobe pol trim_amp trim_drive pd comp done wellp welln comparator
+Xcomparator vdd vss topn topp vbp vbn strobe pol trim_amp trim_drive pd comp done wellp welln wellp welln comparator
 
 Xcdac vdd vss vinp vinn vref vcm pd sample_e sample_eb sample_l sample_lb strobe comp done
 + ptr7 ptr6 ptr5 ptr4 ptr3 ptr2 ptr1 ptr0 topp topn d7 d6 d5 d4 d3 d2 d1 d0 cdac

@@ -1,24 +1,19 @@
-* one SAR bit cell: trial, decision and early trial of the next bit
+* SAR bit cell and the decided flag under the LSB
 
-.subckt cdac_bitcell vdd vss ptr ptr_up dv comp_b clear clear_b d d_b
+* The cell below is untouched (below high) until this cell decides, because that decision
+* sets the early trial below. This cell's trial therefore ends when it decides and needs no
+* decided flag of its own. A decision of 0 holds set and reset together for a gate delay,
+* and the latch is reset dominant.
+.subckt cdac_bitcell vdd vss ptr ptr_up dv comp_b clear below d untouched
 
-* set: pointer on an undecided cell, or the bit above has just decided
-Xtrial ptr decided_b trial_b vdd vss cdac_nand2
-Xearly ptr_up dv early_b vdd vss cdac_nand2
-Xset trial_b early_b set vdd vss cdac_nand2
+* trial under the pointer, early trial when the bit above decides
+Xset ptr below ptr_up dv d untouched vdd vss cdac_aoi221
 
-* reset: a decision of 0 on this cell, or sampling
-Xlow ptr dv comp_b low_b vdd vss cdac_nand3
-Xreset low_b clear_b reset vdd vss cdac_nand2
-
-* code latch, reset dominant
-Xd_x set d d_hold vdd vss cdac_nor2
-Xd_q reset d_hold d vdd vss cdac_nor2
-Xd_inv d d_b vdd vss cdac_inv
-
-* decided flag
-Xdec_s ptr dv decide_b vdd vss cdac_nand2
-Xdec_i decide_b decide vdd vss cdac_inv
-Xdec_x decide decided decided_b vdd vss cdac_nor2
-Xdec_q clear decided_b decided vdd vss cdac_nor2
+* code latch, cleared by a 0 decision or by clear
+Xcode ptr dv comp_b clear untouched d vdd vss cdac_aoi311
 .ends cdac_bitcell
+
+.subckt cdac_bitflag vdd vss ptr dv clear untouched
+Xset ptr dv decided untouched vdd vss cdac_aoi21
+Xhold clear untouched decided vdd vss cdac_nor2
+.ends cdac_bitflag

@@ -64,12 +64,16 @@ Xstb1 strobe_b strobe vdd vss clkgen_inv wn=2u wp=4u
 XWstb strobe vss cparasitic c=5f $ wire
 
 * early sampling phase
+* sample_e is also held high in power-down, so the top plates sit at vcm. Floating, they were
+* kicked to -0.25 V as the bottom plates went to vss after the supply ramp, and then drew
+* vcm current for microseconds through the half-on top-plate switches. sample_eb is the
+* complement only while pd is low, and it leads sample_e by two gates.
 Xsmp sample pdb sample_nand vdd vss clkgen_nand2
 Xse1 sample_nand sample_e1 vdd vss clkgen_inv wn=1u wp=2u
 Xse2 sample_e1 sample_eb vdd vss clkgen_inv wn=2u wp=4u
-Xse3 sample_nand sample_eb1 vdd vss clkgen_inv wn=0.5u wp=1u
-Xse4 sample_eb1 sample_e2 vdd vss clkgen_inv wn=1u wp=2u
-Xse5 sample_e2 sample_e vdd vss clkgen_inv wn=2u wp=4u
+Xse3 sample_nand pdb sample_eb1 vdd vss clkgen_nand2
+Xse4 sample_eb1 sample_e2 vdd vss clkgen_inv wn=2u wp=4u
+Xse5 sample_e2 sample_e vdd vss clkgen_inv wn=6u wp=12u $ 180 fF of top-plate switch gates
 XWse sample_e vss cparasitic c=5f $ wire
 XWseb sample_eb vss cparasitic c=5f $ wire
 

@@ -1,19 +1,20 @@
 // SAR controller: wake sequence, decision pointer and output register.
 //
 // After pd falls we count bias, detect, trim and hold cycles on a gated wake
-// clock, then run 10-clock conversions back to back: 2 sample clocks and 8
-// decision clocks with a one-hot pointer. The bit cells hold the decisions, so
-// the output register only loads bits on the edge after the last decision and
-// marks it with valid. Only the sequencer flops see every clock once converting.
+// clock, then run 10-clock conversions back to back: 1.5 clocks of tracking
+// that end on the falling edge in the middle of the second clock, then 8
+// decisions under a one-hot pointer. The bit cells hold the decisions, so the
+// output register only loads on the edge after the last decision and marks it
+// with valid. Only the sequencer flops see every clock once converting.
 
 module sar_ctrl #(
-    parameter int BIAS_CYCLES = 100,
+    parameter int BIAS_CYCLES = 64,
     parameter int DETECT_CYCLES = 8,
-    parameter int TRIM_CYCLES = 300,
+    parameter int TRIM_CYCLES = 330,
     parameter int HOLD_CYCLES = 2,
-    // Conversions stop after 10 us, the span over which the held trim is
-    // specified. The value comes from the hold bench and is provisional.
-    parameter int MAX_WINDOW_CYCLES = 2500
+    // Conversions stop after 5.6 us, the longest hold within 0.5 mV of the
+    // trimmed offset at ff 1.32 V 105 C in the hold bench.
+    parameter int MAX_WINDOW_CYCLES = 1400
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -64,7 +65,7 @@ module sar_ctrl #(
 
     // Clock gates
     state_t state;
-    logic second_sample;
+    logic track, track_late;
     logic [COUNT_WIDTH-1:0] count;
     logic count_last;
     logic last_decision;
@@ -115,12 +116,19 @@ module sar_ctrl #(
         if (reset) data <= '0;
         else data <= bits;
 
+    // Tracking ends on the falling edge after track falls, so the first trial gets a
+    // whole period before its strobe, as every later trial does.
+    always_ff @(negedge clk or posedge reset)
+        if (reset) track_late <= 1'b1;
+        else track_late <= track;
+
+    assign sample = track | track_late;
+
     // Sequencer
     always_ff @(posedge clk or posedge reset)
         if (reset) begin
             state <= BIAS;
-            second_sample <= 1'b0;
-            sample <= 1'b1;
+            track <= 1'b1;
             strobe_en <= 1'b0;
             ptr <= '0;
             trim_amp <= 1'b0;
@@ -157,15 +165,13 @@ module sar_ctrl #(
                         trim_amp <= 1'b0;
                     end
                 CONVERT:
-                    if (sample) begin
-                        second_sample <= ~second_sample;
-                        if (second_sample) begin
-                            sample <= 1'b0;
-                            strobe_en <= 1'b1;
-                            ptr <= 8'b1000_0000;
-                        end
+                    if (track) begin
+                        track <= 1'b0;
+                        ptr <= 8'b1000_0000;
+                    end else if (!strobe_en) begin
+                        strobe_en <= 1'b1;
                     end else if (ptr[0]) begin
-                        sample <= 1'b1;
+                        track <= 1'b1;
                         strobe_en <= 1'b0;
                         ptr <= '0;
                         if (count_last) begin

@@ -23,6 +23,16 @@ module controller_reset_tb;
     int ready_clock = 0;
     int valid_clocks = 0;
 
+    // Release takes two clocks through the reset synchroniser
+    int wake_clocks;
+    int window_clocks;
+
+    initial begin
+        wake_clocks = 2 + controller.BIAS_CYCLES + controller.DETECT_CYCLES
+            + controller.TRIM_CYCLES + controller.HOLD_CYCLES;
+        window_clocks = controller.MAX_WINDOW_CYCLES;
+    end
+
     // Sampling window, second wake
     bit window_phase = 1'b0;
     bit ready_before = 1'b0;
@@ -71,10 +81,10 @@ module controller_reset_tb;
 
         // Wake through to a few conversions
         #29 pd = 1'b0;
-        repeat (460) @(negedge clk);
-        if (ready_clock != 412) begin
+        repeat (wake_clocks + 48) @(negedge clk);
+        if (ready_clock != wake_clocks) begin
             errors++;
-            $display("FAIL ready on clock %0d, expected 412", ready_clock);
+            $display("FAIL ready on clock %0d, expected %0d", ready_clock, wake_clocks);
         end
         if (valid_clocks != 4) begin
             errors++;
@@ -92,10 +102,10 @@ module controller_reset_tb;
         // Second wake: the whole window and 1000 clocks beyond it
         #20 pd = 1'b0;
         window_phase = 1'b1;
-        repeat (412 + 2500 + 1000) @(negedge clk);
-        if (codes_in_window != 250) begin
+        repeat (wake_clocks + window_clocks + 1000) @(negedge clk);
+        if (codes_in_window != window_clocks / 10) begin
             errors++;
-            $display("FAIL %0d codes in the window, expected 250", codes_in_window);
+            $display("FAIL %0d codes in the window, expected %0d", codes_in_window, window_clocks / 10);
         end
 
         $display("unknown_outputs = %0d", unknown);

@@ -1,0 +1,146 @@
+* averagers, error amplifier, output stages and floor clamp
+.subckt comparator_trim vdd vss inp inn outp outn vbp vbn pol trim_amp trim_drive pd holdp holdn
+
+* controls
+XC1 vdd vss pol polb comparator_inv
+XC2 vdd vss trim_amp trim_amp_b comparator_inv
+XC3 vdd vss trim_drive settled trim_drive_b comparator_nand2
+XC4 vdd vss trim_amp_b pd ea comparator_nor2
+XC5 vdd vss ea eab comparator_inv
+XC6 vdd vss trim_drive_b polb pd enp comparator_nor3
+XC7 vdd vss trim_drive_b pol pd enn comparator_nor3
+XC8 vdd vss enp enpb comparator_inv
+XC9 vdd vss enn ennb comparator_inv
+* Both wells stay at vdd from power-down until the trim starts, so a well that was still
+* charging when pd fell cannot unbalance detect. released is set by trim_drive and cleared by pd.
+XC12 vdd vss pd released_b released comparator_nor2
+XC13 vdd vss trim_drive released released_b comparator_nor2
+XC10 vdd vss pd polb released_b hbp comparator_nor3
+XC11 vdd vss pd pol released_b hbn comparator_nor3
+
+* averager switches
+* The averagers follow the preamplifier from release until the hold ends, so the amplifier
+* starts from the real error and not from two discharged capacitors.
+XC14 vdd vss pd released waiting comparator_nor2
+XC15 vdd vss waiting ea trackb comparator_nor2
+XC16 vdd vss trackb track comparator_inv
+
+* coarse phase controls
+XC17 vdd vss eab fine bypass comparator_nor2
+XC18 vdd vss enpb fine enpc comparator_nor2
+XC19 vdd vss ennb fine ennc comparator_nor2
+XC20 vdd vss enpc enpcb comparator_inv
+XC21 vdd vss ennc enncb comparator_inv
+XC22 vdd vss eab settled kick comparator_nor2
+
+* output enable delay
+* The output stages start about 100 ns after the amplifier, once its mirror has charged.
+* Until then g1 is held low. Otherwise g1 rises while da charges, the output transistors
+* share the well's charge with their floating sources, and every trim starts with a pull-down.
+XDL1 ramp vbp vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
+XDL2 ramp eab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the ramp between trims
+XDLC ramp vss cap_cmim w=7u l=7u $ 73 fF
+XDL3 vdd vss ramp settled_b comparator_inv
+XDL4 vdd vss settled_b settled comparator_inv
+
+* coarse phase timer
+* For the first 500 to 700 ns the averagers are bypassed and the coarse output stages help,
+* so the large move ends without the overshoot that the averager's lag gives while the
+* amplifier is saturated. The fine loop, with the averagers, then settles the last mV.
+XFL1 fine_ramp vbp vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
+XFL2 fine_ramp eab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the ramp between trims
+XFLC fine_ramp vss cap_cmim w=20u l=20u $ 0.6 pF
+XFL3 vdd vss fine_ramp fine_b comparator_inv
+XFL4 vdd vss fine_b fine comparator_inv
+
+* averagers
+XSAP outp track sap vss sg13_lv_nmos w=1u l=0.13u ng=1 $ connects only while tracking
+XSAN outn track san vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches
+XRAP sap avp vss rhigh w=0.5u l=20u b=0 $ 60 kohm with 1 pF, about 100 ns at ss_cold
+XRAN san avn vss rhigh w=0.5u l=20u b=0 $ matches
+XBAP sap bypass avp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ shorts the averager in the coarse phase
+XBAN san bypass avn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches
+XCAP avp vss cap_cmim w=25.8u l=25.8u $ 1 pF
+XCAN avn vss cap_cmim w=25.8u l=25.8u $ 1 pF
+
+* polarity multiplexers
+XMA1 ea_a pol avn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC current
+XMA2 ea_a polb avp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC current
+XMB1 ea_b pol avp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC current
+XMB2 ea_b polb avn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC current
+
+* supply gating
+* The current sources keep their gates on vbp and lose their supply instead. Gating vbp
+* itself dumps the gates' charge into the bias, which then takes 300 ns to recover at ss_cold.
+XSB1 vdde eab vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ 10 mV drop at 45 uA
+
+* first stage
+XT tail vbp vdde vdd sg13_lv_pmos w=2u l=1u ng=1 $ 10 uA, one unit
+XPA da ea_a tail vdd sg13_lv_pmos w=8u l=2u ng=1 $ long for gain, 0.6 mV sigma a device
+XPB g1 ea_b tail vdd sg13_lv_pmos w=8u l=2u ng=1 $ matches
+* self-cascoded mirror: the wide upper device keeps the long lower one near the edge of
+* triode, which raises the output resistance without a cascode bias
+XNA1 dam da vss vss sg13_lv_nmos w=8u l=4u ng=1 $ long lower device
+XNA2 da da dam vss sg13_lv_nmos w=16u l=1u ng=1 $ eight times the lower device's W/L
+XNB1 g1m da vss vss sg13_lv_nmos w=8u l=4u ng=1 $ matches
+XNB2 g1 da g1m vss sg13_lv_nmos w=16u l=1u ng=1 $ matches
+XW1 g1 vss cparasitic c=3f
+XG1C g1 settled_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds the output transistors off until the mirror has charged
+
+* load bias from a replica of the fine output transistor at g1 = da
+* Eight copies give vbp2 enough current to settle within the trim. A single copy left it
+* 20 us behind at ss_cold, and the loads were off for the whole trim.
+XMB3 vbp2 vbp2 vdd vdd sg13_lv_pmos w=8u l=2u ng=1 $ eight load units
+XMB4A vbp2 da vss vss sg13_lv_nmos w=0.15u l=24u ng=1 $ copy of the fine output transistors
+XMB4B vbp2 da vss vss sg13_lv_nmos w=0.15u l=24u ng=1 $ copy
+XMB4C vbp2 da vss vss sg13_lv_nmos w=0.15u l=24u ng=1 $ copy
+XMB4D vbp2 da vss vss sg13_lv_nmos w=0.15u l=24u ng=1 $ copy
+XMB4E vbp2 da vss vss sg13_lv_nmos w=0.15u l=24u ng=1 $ copy
+XMB4F vbp2 da vss vss sg13_lv_nmos w=0.15u l=24u ng=1 $ copy
+XMB4G vbp2 da vss vss sg13_lv_nmos w=0.15u l=24u ng=1 $ copy
+XMB4H vbp2 da vss vss sg13_lv_nmos w=0.15u l=24u ng=1 $ copy
+* vbp2 starts from vdd, so a unit sink pulls it down while the output stages wait
+XKB1 vbp2 kick kick_sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, on only in the first 100 ns of a trim
+XKB2 kick_sink vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ one unit sink
+
+* floor reference, the pair's common source less 0.33 V
+XRT csr vbp vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units
+XRP vss inp csr vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ one twentieth of a pair device
+XRN vss inn csr vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ one twentieth of a pair device
+XRF csr floor vss rhigh w=1u l=25u b=0 $ 0.33 V at 9 uA
+XRS floor vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ one unit sink
+XFS vfg vbp vdde vdd sg13_lv_pmos w=0.4u l=2u ng=1 $ 1 uA into the replica follower
+XFR vfg vfg floor vss sg13_lv_nmos w=1u l=0.5u ng=1 $ replica of the clamp followers
+
+* output stages
+* The loads sit behind a series switch, so that in the hold the off loads leak through a stack.
+XPSP loadp enpb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series switch
+XP2P holdp gpp loadp vdd sg13_lv_pmos w=3u l=2u ng=1 $ three units, so the well rests at vdd with no error
+XSGP1 gpp enpb vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the load
+XSGP2 gpp enp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ load off
+XN2P holdp g1 sp vss sg13_lv_nmos w=0.15u l=24u ng=1 $ fine, tens of nA at rest
+XENP sp enp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
+XPCP holdp gcp loadp vdd sg13_lv_pmos w=8u l=2u ng=1 $ coarse load, eight units, so the coarse phase ends short of the target
+XSCP1 gcp enpcb vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the coarse load
+XSCP2 gcp enpc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ coarse load off
+XNCP holdp g1 scp vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ coarse, about 6 uA with g1 high
+XECP scp enpc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
+XHP holdp hbp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ well at vdd when not selected
+XFP vdd vfg holdp vss sg13_lv_nmos w=1u l=0.5u ng=1 $ floor clamp
+XCHP holdp vss cap_cmim w=51.6u l=51.6u $ 4 pF hold, for a low crossover and a small drift
+
+XPSN loadn ennb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series switch
+XP2N holdn gpn loadn vdd sg13_lv_pmos w=3u l=2u ng=1 $ three units, so the well rests at vdd with no error
+XSGN1 gpn ennb vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the load
+XSGN2 gpn enn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ load off
+XN2N holdn g1 sn vss sg13_lv_nmos w=0.15u l=24u ng=1 $ fine, tens of nA at rest
+XENN sn enn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
+XPCN holdn gcn loadn vdd sg13_lv_pmos w=8u l=2u ng=1 $ coarse load, eight units, so the coarse phase ends short of the target
+XSCN1 gcn enncb vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the coarse load
+XSCN2 gcn ennc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ coarse load off
+XNCN holdn g1 scn vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ coarse, about 6 uA with g1 high
+XECN scn ennc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
+XHN holdn hbn vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ well at vdd when not selected
+XFN vdd vfg holdn vss sg13_lv_nmos w=1u l=0.5u ng=1 $ floor clamp
+XCHN holdn vss cap_cmim w=51.6u l=51.6u $ 4 pF hold, for a low crossover and a small drift
+.ends comparator_trim

@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Each block's shortest bench at the crossings of the supply, temperature and passive ranges."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/awasar.toml"
+
+# bench and the block it stands for
+BENCHES = [
+    ("bias", "bias"),
+    ("latch", "comparator latch"),
+    ("loop", "comparator trim loop"),
+    ("trim", "comparator trim loop"),
+    ("switches", "cdac switches"),
+    ("bitcells", "cdac bit cells and clkgen"),
+]
+
+# name, corner, vdd, temp, passive libraries swapped in after signoff has written the deck
+CROSSINGS = [
+    ("ss 1.08 V 0 C", "ss_cold", 1.08, 0, None),
+    ("ss 1.32 V 0 C", "ss_cold", 1.32, 0, None),
+    ("ss 1.08 V 105 C", "ss_cold", 1.08, 105, None),
+    ("ss 1.32 V 105 C", "ss_cold", 1.32, 105, None),
+    ("ff 1.08 V 105 C", "ff_hot", 1.08, 105, None),
+    ("ss 1.08 V 0 C, bcs passives", "ss_cold", 1.08, 0, ("wcs", "bcs")),
+    ("ff 1.32 V 105 C, wcs passives", "ff_hot", 1.32, 105, ("bcs", "wcs")),
+]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+PASSIVE_LIBS = ("cornerRES.lib", "cornerCAP.lib")
+
+
+class CrossingError(Exception):
+    pass
+
+
+def figures_of(log):
+    """Every 'name = number' line of an ngspice log, each name's values in order."""
+    if not log.is_file():
+        raise CrossingError(f"{log}: no log")
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.setdefault(match.group(1), []).append(match.group(2))
+    return found
+
+
+def swap_passives(deck, old, new):
+    """Point the resistor and capacitor libraries of a deck at the other corner."""
+    lines = deck.read_text().splitlines()
+    swapped = 0
+    for index, line in enumerate(lines):
+        if line.lower().startswith(".lib") and any(name in line for name in PASSIVE_LIBS):
+            replaced = re.sub(rf"_{old}\b", f"_{new}", line)
+            if replaced == line:
+                raise CrossingError(f"{deck}: '{line}' has no {old} section")
+            lines[index] = replaced
+            swapped += 1
+    if swapped != len(PASSIVE_LIBS):
+        raise CrossingError(f"{deck}: {swapped} passive libraries found, not {len(PASSIVE_LIBS)}")
+    deck.write_text("\n".join(lines) + "\n")
+
+
+def run(bench, crossing, folder):
+    name, corner, vdd, temp, passives = crossing
+    out = folder / f"{bench}_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "--at", f"vdd={vdd}", "--at", f"temp={temp}", "--out", str(out), "-j", "1"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    points = sorted((out / "spec" / bench).glob("*/run.sp"))
+    if len(points) != 1:
+        raise CrossingError(f"{bench} at {name}: {len(points)} decks written, not one "
+                            f"(signoff exit {result.returncode}: {result.stdout[-300:]} {result.stderr[-300:]})")
+    deck = points[0]
+    if passives:
+        spiceinit = out / "spice" / ".spiceinit"
+        shutil.copy(spiceinit, deck.parent / ".spiceinit")
+        swap_passives(deck, *passives)
+        rerun = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+        (deck.parent / "run.log").write_text(rerun.stdout + rerun.stderr)
+        status = rerun.returncode
+    else:
+        status = result.returncode
+    figures = figures_of(deck.parent / "run.log")
+    failed = status != 0 or not figures
+    return figures, failed, result.stdout.strip().splitlines()[-3:]
+
+
+def table(results):
+    lines = [
+        "# Crossings",
+        "",
+        "Each block's shortest bench, run once outside CI by `make crossings` (`tools/crossings.py`) on the",
+        "schematic, with no mismatch. A crossing with swapped passives is the deck that `signoff sim` wrote",
+        "for the transistor corner, rerun by ngspice with the resistor and capacitor libraries of the other",
+        "corner. Every figure that the deck printed is listed, failures too.",
+        "",
+        "| Bench | Block | Crossing | Ran | Figures |",
+        "|---|---|---|---|---|",
+    ]
+    for bench, block, name, figures, failed, tail in results:
+        shown = ", ".join(f"{key} {'/'.join(values)}" for key, values in figures.items()) or " ".join(tail)
+        lines.append(f"| {bench} | {block} | {name} | {'failed' if failed else 'yes'} | {shown} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--report", default="doc/crossings.md")
+    parser.add_argument("--bench", action="append", help="only these benches")
+    options = parser.parse_args(argv[1:])
+    folder = ROOT / options.out
+    folder.mkdir(parents=True, exist_ok=True)
+
+    results = []
+    for bench, block in BENCHES:
+        if options.bench and bench not in options.bench:
+            continue
+        for crossing in CROSSINGS:
+            try:
+                figures, failed, tail = run(bench, crossing, folder)
+            except CrossingError as error:
+                figures, failed, tail = {}, True, [str(error)]
+            results.append((bench, block, crossing[0], figures, failed, tail))
+            print(f"{bench} at {crossing[0]}: {'failed' if failed else 'ran'}", flush=True)
+
+    (ROOT / options.report).write_text(table(results))
+    return 1 if any(failed for *_, failed, _ in results) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

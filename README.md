@@ -64,10 +64,10 @@ with read_slang, Icarus Verilog, Python 3 with pytest, and the IHP SG13G2 PDK in
 
 ## Commands
 
-Build the controller's co-simulation library and gate netlist, then run a wake and the 16-step ramp at
-the typical corner, which prints every code:
+Build the controller's co-simulation library and gate netlist, then run one wake and the 16-step ramp
+at the typical corner, which prints every code (`--at fclk=2.5e8` keeps the 400 MHz stretch point out):
 
-    make all && signoff sim signoff/awasar.toml ramp --corner tt --samples 0
+    make all && signoff sim signoff/awasar.toml ramp --corner tt --samples 0 --at fclk=2.5e8
 
 Run the project's own tests (CI runs these after `signoff run`):
 

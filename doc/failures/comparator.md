@@ -16,7 +16,7 @@ The first stage gives only about 21 (26 dB), even with the mirror at w = 8 um an
 
 ## Latch does not resolve 0.5 mV within the strobe
 
-The PMOS-input latch sees its inputs at about 0.3 V, so the input pair has a large overdrive and almost no gain while it integrates. The outputs then rise together to about 0.45 V, where both cross-coupled pairs are near threshold, and regeneration is slow. In a scratch run at tt with 0.5 mV at the input, done rose 1.6 ns after the strobe for one sign and only in the next strobe for the other. At ss 1.08 V 0 C it did not resolve within the first strobe for either sign. Sizing changes to the tail, the input pair and the cross-coupled pairs did not help, and a smaller tail made it worse. This is still open. The next step is to raise the latch input common mode or to add a gain stage between the isolation switches and the latch.
+The PMOS-input latch sees its inputs at about 0.3 V, so the input pair has a large overdrive and almost no gain while it integrates. The outputs then rise together to about 0.45 V, where both cross-coupled pairs are near threshold, and regeneration is slow. In a scratch run at tt with 0.5 mV at the input, done rose 1.6 ns after the strobe for one sign and only in the next strobe for the other. At ss 1.08 V 0 C it did not resolve within the first strobe for either sign. Sizing changes to the tail, the input pair and the cross-coupled pairs did not help, and a smaller tail made it worse. The latch was replaced by a two-stage latch, whose own notes are in `latch.md`.
 
 ## Floating well in a scratch deck
 

@@ -62,3 +62,25 @@ With the supplies already up at time zero, the bit-cell deck's operating point f
 there. The deck now raises its supplies, references, inputs, pd and sample from zero in 0.5 ns, as
 the whole-circuit decks do, and the row reads 0 at ss_cold (`signoff sim signoff/awasar.toml bitcells
 --corner ss_cold`).
+
+## Top plates kicked below ground in power-down
+
+The power-down bench read 0.171 uA from vdd and another 0.337 uA from vcm (`signoff sim
+signoff/awasar.toml pd --corner tt`, schematic). A probe of the same deck showed that the top plates
+floated in power-down. While the supplies ramped, the bottom plates rose to about 0.37 V and then
+went to vss once the power-down logic settled, which kicked both top plates to -0.25 V. The
+top-plate switches, with their gates at 0 V and their sources at -0.25 V, were then half on and
+recharged the plates from vcm for microseconds (0.40 uA at 300 ns, 0.30 uA at 400 ns). The clock
+generator now holds sample_e high in power-down, so the top plates sit at vcm and nothing floats.
+The same bench then read 0.171 uA from vdd, 0.003 uA from vref and 0.001 uA from vcm, 0.175 uA in
+all.
+
+## First trial had half a period
+
+The controller dropped sample and raised strobe_en on the same rising edge, so the first strobe came
+half a period after tracking ended and the MSB trial had about 1 ns at ss_cold (4.5 LSB short at its
+strobe in the step deck). Tracking now ends on the falling edge in the middle of the second sample
+clock. The controller's sample is the OR of a rising-edge flop that is high for the first sample
+clock and a falling-edge copy of it, so tracking lasts 1.5 clocks. ptr7 rises half a period before
+tracking ends and strobe_en a clock later, so the MSB trial starts as the plates are enabled and has
+a whole period before its strobe.
