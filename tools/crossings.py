@@ -2,6 +2,7 @@
 """Each block's shortest bench at the crossings of the supply, temperature and passive ranges."""
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import re
 import shutil
 import subprocess
@@ -116,21 +117,24 @@ def main(argv):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--report", default="doc/crossings.md")
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--workers", type=int, default=2, help="runs at once, one core each")
     options = parser.parse_args(argv[1:])
     folder = ROOT / options.out
     folder.mkdir(parents=True, exist_ok=True)
 
-    results = []
-    for bench, block in BENCHES:
-        if options.bench and bench not in options.bench:
-            continue
-        for crossing in CROSSINGS:
-            try:
-                figures, failed, tail = run(bench, crossing, folder)
-            except CrossingError as error:
-                figures, failed, tail = {}, True, [str(error)]
-            results.append((bench, block, crossing[0], figures, failed, tail))
-            print(f"{bench} at {crossing[0]}: {'failed' if failed else 'ran'}", flush=True)
+    def one(job):
+        bench, block, crossing = job
+        try:
+            figures, failed, tail = run(bench, crossing, folder)
+        except CrossingError as error:
+            figures, failed, tail = {}, True, [str(error)]
+        print(f"{bench} at {crossing[0]}: {'failed' if failed else 'ran'}", flush=True)
+        return bench, block, crossing[0], figures, failed, tail
+
+    jobs = [(bench, block, crossing) for bench, block in BENCHES
+            if not options.bench or bench in options.bench for crossing in CROSSINGS]
+    with ThreadPoolExecutor(max_workers=options.workers) as pool:
+        results = list(pool.map(one, jobs))
 
     (ROOT / options.report).write_text(table(results))
     return 1 if any(failed for *_, failed, _ in results) else 0

@@ -1,32 +1,57 @@
 # Bench times against the CPU budget
 
-The plan gives every bench a CPU budget, 180 CPU-minutes for the whole of CI. The times below are
-minutes of one core. Those of the full run come from one `signoff run signoff/awasar.toml` on an 8-core
-machine with up to nine ngspice runs at once, each run single-threaded: a run's time is the gap between
-its deck being written and its last log being written, read off the file times of its folder in
-`build/signoff/awasar/spec`. With one run a core this is close to the run's CPU time, but it is a wall
-time, not a CPU count. The rows marked "sim" were timed with `/usr/bin/time` around `signoff sim
-signoff/awasar.toml BENCH --corner ss_cold`, or from the file times of that run's folder; they are the
-only benches timed with `signoff sim` at ss_cold, as the review asked for each.
+CI must stay within 200 CPU-minutes, which is about 30 minutes on 8 cores and about 100 on 2. The
+times below are minutes of one core for one run of a deck, on the schematic. A "sim" figure comes
+from `signoff sim signoff/awasar.toml BENCH --corner CORNER` on an 8-core machine shared with up to
+eight other single-threaded ngspice runs, and is read off the file times of the run folder (the
+gap between the deck being written and its log), so it is a wall time of one run rather than a CPU
+count. Figures marked "user" are the CPU time that `/usr/bin/time` reported for a hand run of the
+same deck.
 
-| Bench | Runs in a full run | ss_cold, one run | Full run, all runs | Plan's budget, one run |
+| Bench | Runs in a full run | One run at ss_cold | One run at tt | Plan's budget, one run |
 |---|---|---|---|---|
-| ramp, whole circuit, 2.4 us | 7 (tt, and two samples at each corner) | 42.2 min (longest sample) | 304 min | 6 min |
-| ramp at 400 MHz (stretch row `ramp_40msps`) | 3 | 34.6 min | 108 min | none |
-| offset, one mismatch sample | 90 (30 a corner) | 1.0 min (longest) | 75 min | 20 s |
-| trim, ten cases in one run | 12 (four points a corner) | 1.2 to 1.3 min | 15 min | 1 min |
-| loop, AC at small and full trim | 12 | 0.1 to 0.7 min | 2.5 min | 10 s |
-| bias, start-up | 12 | under 0.1 min | 0.6 min | 10 s |
-| hold, 10 us at 105 C | 3 | 0.3 min | 0.9 min | 3 min |
-| pd, controller netlist included | 1 (tt) | 3.7 min of CPU (sim) | 3.2 min | 1 min |
-| bitcells, one conversion | 3 | 1.1 min (sim) | about 3 min | none |
-| switches, DC sweeps | not run (no row) | 7 s (sim) | | none |
-| ctrl_smoke, controller alone | not run (no row) | 3 s (sim) | | none |
-| step, DAC and comparator, two conversions | not run (no row) | 7.3 min (sim) | | none |
+| ramp, whole circuit, 16 conversions after the wake | 7 (tt, and two samples at each corner) | 19.0 min (sim, 300 trim clocks) | 13.6 min (sim, 300 trim clocks) | 10 min |
+| ramp at 400 MHz (stretch row `ramp_40msps`) | 3 | not timed | not timed | none |
+| offset, one mismatch sample | 90 (30 a corner) | 0.67 min (sim) | 0.57 min (sim) | 0.5 min |
+| trim, ten cases in one run | 12 (four points a corner) | 1.9 to 2.1 min (user) | | 1 min |
+| loop, AC at small and full trim | 12 | 0.1 to 0.2 min (user) | | 0.2 min |
+| hold, trim then 400 converting clocks and idle to 10 us | 3 | 4.9 min (user) | | 3 min |
+| latch | 3 | 0.65 min (user) | 0.64 min (user) | none |
+| bitcells, one conversion | 3 | 0.6 to 0.75 min (user) | 0.66 min (user) | none |
+| switches, DC and AC sweeps | not run (no row) | up to 1.1 min | | none |
+| step, DAC and comparator, two conversions | not run (no row) | 16.1 min (sim) | | none |
+| bias, start-up | 12 | under 0.1 min | | 0.2 min |
+| pd, controller netlist included | 1 (tt) | | about 4 min (first cut) | 1 min |
 | logic, Icarus | 1 | | seconds | none |
 
-The full run takes about 510 CPU-minutes (summed as above) and 87 minutes of wall time on 8 cores, far over
-the 180 CPU-minute budget and the 30-minute aim. The ramp is the cause: 2.4 us of the whole macro with
-every clock edge resolved takes about 40 minutes a run at any corner, and the specification asks for
-seven of them, three more at 400 MHz. The offset row's 90 samples come second. This is open and
-listed in `signoff/pending` as `cpu_budget`.
+## What was measured on the ramp
+
+The first 600 ns of the ramp deck at tt (the bias phase) were run by hand with three settings, on
+the circuit of the first cut and on the present one.
+
+| Circuit | Settings | Time points | CPU |
+|---|---|---|---|
+| present | default (ngspice lowers trtol to 1 for the XSPICE devices) | 12,797 | 213 s |
+| present | `set xtrtol=7` and `.option klu` | 7,606 | 167 s |
+| present, but each DAC bit one `cap_cmim` with `m` | `set xtrtol=7` and `.option klu` | 7,347 | 114 s |
+| first cut | `set xtrtol=7` | 7,255 | 194 s |
+| first cut | `set xtrtol=7` and `.option klu` | 7,255 | 179 s |
+
+The options cut the time points by 41% and the CPU by 22%. The ramp deck now sets both. Each
+unit capacitor of the DAC is now its own instance (512 in all), because copies made with `m` share
+one mismatch draw. The kit's `cap_cmim` has a 55 mohm series resistor and so an inner node, and the
+512 units cost 46% more CPU than one instance a bit, which undoes most of the gain from halving
+the DAC's logic (934 devices down to 493).
+
+In the bias phase the macro takes 43 time points a clock. With pd held high, so that only the clock
+input moves, it takes 24, which is the floor that the 100 ps clock edges set. Gating the clock
+generator's core clock chain alone gave 37. A wake that leaves only the clock input switching would
+therefore save up to about 40% of the wake's time points. It is not built.
+
+## Where the budget stands
+
+At the times above a full run needs about 7 x 17 + 3 x 15 min for the ramps, 90 x 0.5 min for the
+offset samples, 12 x 2 min for the trim and 3 x 5 min for the hold, with a few minutes for the
+rest: about 250 CPU-minutes, against 200. The ramp is still the largest cost, and the 330-clock
+trim that the loop needs at ss_cold makes the wake 75% of its clocks. This is open and listed as
+`cpu_budget` in `signoff/pending`.

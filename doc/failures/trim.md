@@ -126,8 +126,8 @@ is now 11 clocks after ready.
 | ff_hot (1.32 V) | 1.50 | 0.14 | 1411 | 0.33 | 1.08 |
 
 These come from `signoff sim signoff/awasar.toml hold --corner X --at temp=105` on the schematic
-(about 5 CPU-minutes a run). The window is short of the controller's 2500 clocks at every corner,
-so it must shrink to about 1400 clocks or the converting disturbance be found. The well itself
+(about 5 CPU-minutes a run). The window was 2500 clocks, which is longer than the hold allows at
+every corner, so the controller now ends it after 1400 clocks, from ff_hot. The well itself
 moves only about 1 mV in 10 us, so most of the change while converting is not the held well.
 This is still open.
 
