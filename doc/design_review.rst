@@ -39,7 +39,7 @@ test or run covers a finding, whether it has run yet, and what it showed. A run 
      - DC gain of at least 60 dB at every corner, and a 0.5 mV finite-gain line in the offset budget.
      - loop bench prints ``erramp_gain_db``; trim residuals.
 
-       Full run: with 40 mV of trim the loop bench printed 59.6 to 63.9 dB at tt, 61.1 to 66.4 dB at ss_cold and 57.3 to 60.4 dB at ff_hot, so 60 dB is missed at ff_hot and at tt 105 C 1.08 V (listed as ``erramp_gain``). The ±1 and ±5 mV trims left 0.12 to 1.28 mV at every corner, and no offset was over-trimmed by 0.78 to 1.86 mV.
+       Full run: with 40 mV of trim the loop bench printed 59.6 to 63.9 dB at tt, 61.1 to 66.4 dB at ss_cold and 57.3 to 60.4 dB at ff_hot, so 60 dB was missed at ff_hot and at tt 105 C 1.08 V. With the self-cascoded mirror the loop bench gives 61.7 to 72.6 dB at 40 mV of trim at every point (sim loop); with 1 mV of trim the fine stage sits in triode near vdd and the figure is 5 to 18 dB (listed as ``erramp_gain_small_trim``). The ±1 and ±5 mV trims left 0.12 to 1.28 mV at every corner, and no offset was over-trimmed by 0.78 to 1.86 mV.
    * - 4
      - The rows could pass with the trim broken: corner runs have no mismatch, the wake time was
        only the RTL count, and the hold deck held an untrimmed well at vdd.
@@ -81,7 +81,7 @@ test or run covers a finding, whether it has run yet, and what it showed. A run 
        settling; ramp points sit 0.25 LSB above multiples of 16 LSB.
      - ramp bench at every corner; step deck of DAC and comparator at ss_cold.
 
-       Runs: the ramp at every corner (full run) and the step deck ``benches/step.sp`` at ss_cold (sim step, ss_cold), which converts x = 128.25 at 250 MHz and with a 64 ns clock. From the second trial on the top plates were within 0.4 LSB of their settled value at the strobe, but the first trial was 4.5 LSB short, and the latch took 1.4 to 1.8 ns to decide even on 119 to 455 mV, so three decisions were lost and the code was 139 against 128. Open and listed with the ss_cold ramp.
+       Runs: the ramp at every corner (full run) and the step deck ``benches/step.sp`` at ss_cold (sim step, ss_cold), which converts x = 128.25 at 250 MHz and with a 64 ns clock. From the second trial on the top plates were within 0.4 LSB of their settled value at the strobe, but the first trial was 4.5 LSB short, and the latch took 1.4 to 1.8 ns to decide even on 119 to 455 mV, so three decisions were lost and the code was 139 against 128. With the present latch and tracking (findings 16 and 26) the step deck at ss_cold gives 128 at both speeds, and the nominal ramp at ss_cold 0.25 LSB (sim ramp, ss_cold).
    * - 9
      - At ss_cold the averager stretches to about 146 ns, and 1 us of trim left 3% to 11% of the
        offset.
@@ -89,14 +89,14 @@ test or run covers a finding, whether it has run yet, and what it showed. A run 
      - 300 trim clocks, an unsettled-loop line of 0.5 mV, and a wake of 1.68 us.
      - trim bench at ss_cold; loop bench crossover.
 
-       Full run: at ss_cold the ±40 mV trims left 1.6 to 4.3 mV and the ±60 mV trims 2.3 to 18.1 mV at the hold instant, so the loop does not settle within 300 clocks there (open, listed as ``trim_settling``); the loop bench's crossover at ss_cold was 142 to 541 kHz.
+       Full run: at ss_cold the ±40 mV trims left 1.6 to 4.3 mV and the ±60 mV trims 2.3 to 18.1 mV at the hold instant, so the loop does not settle within 300 clocks there; the loop bench's crossover at ss_cold was 142 to 541 kHz. The present trim is under finding 15.
    * - 10
      - CI needed about 190 CPU-minutes.
      - serious
      - A CPU budget for each bench, 180 CPU-minutes in all.
      - each bench timed once at ss_cold, ``doc/bench_times.md``.
 
-       Timed once, mostly from the full run's run folders, in ``doc/bench_times.md``: the whole run is about three times the 180 CPU-minute budget, the ramp alone about 40 CPU-minutes a run. Listed as ``cpu_budget``.
+       Timed once, mostly from the full run's run folders: the whole run was about three times the 180 CPU-minute budget, the ramp alone about 40 CPU-minutes a run. The present figures are under finding 19.
    * - 11
      - The active power budget was about half the real figure.
      - serious
@@ -135,3 +135,127 @@ test or run covers a finding, whether it has run yet, and what it showed. A run 
        wake 1000 clocks past the window; planted fault ``ready_after_window``.
 
        Run (sim logic): ``ready_window_clocks`` = 2500 and ``codes_after_window`` = 0; with the planted fault the window reads 3500 clocks, so the row fails as it should. The 10 us length rests on the stretch drift figure: the hold bench gives 3.03 mV of drift in 10 us at ff_hot, so the length is provisional (listed as ``sampling_window``).
+
+Second review, after the first cut
+----------------------------------
+
+The plan was revised after the first cut's figures and read again by one reviewer who had only the
+specification, the plan and the landed netlists. Findings 18 to 20 and 22 come from reading the
+first cut's netlists and runs against the plan. The runs named below are on the schematic of the
+present circuit unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 15
+     - At ss_cold the loop time constant of 373 to 538 ns left 0.7 to 4.3 mV of a 40 mV trim after
+       300 clocks, and slewing 0.3 V of well on 2 pF with 0.3 to 0.6 uA added to it.
+     - serious
+     - The trim runs in two phases. A coarse phase with the averagers bypassed pulls the well with
+       a few uA for 500 to 700 ns, and a fine phase with the averagers in the loop ends it. 330 trim
+       clocks, 64 bias clocks, a wake of 1.66 us.
+     - trim bench at every supply and temperature point; ramp ``wake_us``.
+
+       Runs (sim trim, 280 clocks): ±40 mV ends within 1 mV at 7 of 12 points, ss_cold 1.08 V 0 C included (-0.84 and 0.96 mV, and -0.57 and 0.67 mV with 330 clocks); it misses at ff 1.32 V 105 C (1.45 and -1.52 mV) and ff 1.08 V 105 C (2.96 mV). Open, listed as ``trim_settling``. The wake in the ramp was 1.664 us at tt and 1.665 us at ss_cold in both mismatch samples, whose codes were all floor(x) (sim ramp).
+   * - 16
+     - sample fell and strobe_en rose on the same edge, so the first trial had about 1 ns at
+       ss_cold and was 4.5 LSB short at its strobe.
+     - serious
+     - Tracking ends on the falling edge in the middle of the second sample clock, so the MSB trial
+       has a whole period. The controller's sample is the OR of a rising-edge and a falling-edge
+       flop.
+     - step deck at ss_cold, every strobe.
+
+       Run (sim step, ss_cold): the top plates were within 0.012 LSB of their settled value at every strobe, the first included (-1.101 mV at full speed against -1.110 mV with a 64 ns clock), and the code was 128 at both speeds for x = 128.25.
+   * - 17
+     - With no offset the loop over-trimmed by 0.78 to 1.86 mV.
+     - serious
+     - Two terms were found. g1 jumped to the rail while the mirror charged at the trim start, and
+       the output transistor shared the well's charge with its floating source (8 mV off the well);
+       the well then sat against vdd with a first-stage gain of 21. g1 is now held low until the
+       output stages start, the averagers follow the preamplifier from release, and the mirror is
+       self-cascoded (gain about 46).
+     - trim bench at 0 mV.
+
+       Runs (sim trim, 280 clocks): -0.32 to -0.59 mV at 0 C and -0.69 to -1.52 mV at 105 C. Better, still over the 0.5 mV line when hot. Open, listed as ``zero_offset_trim``.
+   * - 18
+     - Each DAC bit was one cap_cmim with m = k, so the MSB's mismatch was 11 times the kit's.
+     - serious
+     - Every unit is its own instance (512 in all), typed out by ``tools/cdac_array.py`` into
+       ``cells/cdac_array.sp``.
+     - ramp with mismatch samples; ``tests/test_cdac_array.py`` checks the committed file against
+       the script and counts the units.
+
+       The units cost 46% more CPU in the ramp than one instance a bit (``doc/bench_times.md``).
+   * - 19
+     - A full run took about 510 CPU-minutes and 87 minutes on 8 cores.
+     - serious
+     - ``set xtrtol=7`` and KLU in the ramp deck, a DAC with half the devices, a shorter bias phase,
+       an offset deck that finds its trip points by successive approximation.
+     - every bench timed with signoff sim, ``doc/bench_times.md``; one whole CI on a clean clone.
+
+       The options cut the ramp's time points by 41% and its CPU by 22% (hand runs of the first 600 ns at tt); a ramp takes 13.6 min at tt and 19.0 min at ss_cold, and an offset sample about 0.6 min instead of 1. A full run still needs about 250 CPU-minutes. Open, listed as ``cpu_budget``.
+   * - 20
+     - The sampling gate was 833 ohm at ss_cold, a time constant of about 1.9 ns.
+     - serious
+     - Sampling gates of 0.6 um NMOS and 0.6 um PMOS a unit, top-plate switches of 60 um.
+     - switches deck ``sampling_tau_ns``.
+
+       Runs (sim switches): 0.434 ns at tt, 0.897 ns at ss_cold (worst at 0.55 V) and 0.355 ns at ff_hot, within 0.95 ns. The 0.6 ns of the 400 MHz stretch is missed (listed as ``stretch_sampling``).
+   * - 21
+     - The hold drift allowed a window of only about 400 clocks within 0.5 mV at ff_hot, while
+       ready stayed high for 2500.
+     - minor
+     - The hold leaks through stacked off devices onto 4 pF, and the controller's window is 1400
+       clocks, from the hold bench at ff_hot.
+     - hold deck at 105 C, converting for 400 clocks; own row ``ready_window``.
+
+       Runs (sim hold, 105 C): 1378, 1609 and 1411 clocks within 0.5 mV at tt, ss_cold and ff_hot, extrapolated from 400 converting clocks; drift in 10 us 0.07, 0.002 and 0.33 mV. The extrapolation and an unexplained offset change while converting are listed as ``hold_window``.
+   * - 22
+     - vcm drew 0.34 uA in power-down, unexplained.
+     - minor
+     - The top plates floated in power-down and were kicked to -0.25 V at power-up; they now sit at
+       vcm. The figure counts vdd, vref and vcm together.
+     - pd deck.
+
+       Run (sim pd, tt): 0.171 uA from vdd, 0.003 uA from vref and 0.001 uA from vcm, 0.175 uA in all.
+   * - 23
+     - At 400 MHz the wake counts give a short bias phase and 8% of a full trim left at ss_cold.
+     - minor
+     - The stretch row shows it. A mode that scales the wake counts to the clock comes after the
+       specification is built.
+     - ``ramp_40msps``.
+
+       Printed by the full run; not looked at further.
+   * - 24
+     - Decks that use the comparator alone must join each well to its hold node.
+     - minor
+     - The comparator has separate well and hold ports, joined in ``adc.sp`` and in every deck. The
+       loop deck breaks the loop there with its Tian probe.
+     - offset, trim, hold, latch and loop decks.
+
+       The loop deck found its operating point by gmin stepping at every point, with no transient fallback (sim loop).
+   * - 25
+     - Conversions moved the held well, which the hold bench never saw.
+     - minor
+     - The hold bench converts for 400 clocks at 250 MHz while it holds.
+     - hold deck at ff_hot.
+
+       Run (sim hold, ff_hot 105 C): the offset changed by 0.14 mV over the 400 converting clocks, while the held well moved about 1 mV over 10 us; most of the change while converting is not the held well, which is not explained yet (``hold_window``).
+   * - 26
+     - At ss_cold every first-cut offset sample that resolved had pol 0, with a trimmed mean of
+       +4.4 mV.
+     - serious
+     - The likely cause was the first latch's SR latch and done gate, which loaded its two sides
+       differently depending on the stored decision. The new latch buffers both sides with equal
+       loads and mirrors everything after them on a dummy. Own rows ``latch_trip`` (±0.1 mV with
+       no mismatch) and ``offset_trimmed_mean`` (±0.5 mV over 30 samples).
+     - latch deck; offset deck, 30 samples a corner.
+
+       Runs (sim latch): trip point 0.060, 0.075 and 0.025 mV at tt, ss_cold and ff_hot. Runs (sim offset, 30 samples a corner): trimmed mean -0.37, -0.07 and -0.24 mV, trimmed sigma 2.05, 2.02 and 2.65 mV, untrimmed sigma 5.14, 3.93 and 7.44 mV; pol was 1 in 19, 19 and 21 of the 30 samples.

@@ -12,14 +12,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/awasar.toml"
 
-# bench and the block it stands for
+# bench, the block it stands for, and the figures shown
 BENCHES = [
-    ("bias", "bias"),
-    ("latch", "comparator latch"),
-    ("loop", "comparator trim loop"),
-    ("trim", "comparator trim loop"),
-    ("switches", "cdac switches"),
-    ("bitcells", "cdac bit cells and clkgen"),
+    ("bias", "bias", ["startup_ns", "iref_ua"]),
+    ("latch", "comparator latch", ["latch_delay_ns", "latch_delay_stretch_ns", "trip_mv", "preamp_gain",
+                                   "preamp_tau_ns", "wrong_decisions", "undefined_decisions", "done_not_reset"]),
+    ("loop", "comparator trim loop", ["phase_margin_deg", "crossover_hz", "erramp_gain_db"]),
+    ("trim", "comparator trim loop", ["residual_worst_mv", "forward_bias_v"]),
+    ("switches", "cdac switches", ["sampling_tau_ns", "r_sample_ohm", "r_ref_ohm", "r_gnd_ohm"]),
+    ("bitcells", "cdac bit cells and clkgen", ["code", "late_errors"]),
 ]
 
 # name, corner, vdd, temp, passive libraries swapped in after signoff has written the deck
@@ -80,6 +81,7 @@ def run(bench, crossing, folder):
         raise CrossingError(f"{bench} at {name}: {len(points)} decks written, not one "
                             f"(signoff exit {result.returncode}: {result.stdout[-300:]} {result.stderr[-300:]})")
     deck = points[0]
+    verdicts = [line.strip() for line in result.stdout.splitlines() if line.startswith("row ")]
     if passives:
         spiceinit = out / "spice" / ".spiceinit"
         shutil.copy(spiceinit, deck.parent / ".spiceinit")
@@ -87,11 +89,12 @@ def run(bench, crossing, folder):
         rerun = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
         (deck.parent / "run.log").write_text(rerun.stdout + rerun.stderr)
         status = rerun.returncode
+        verdicts = ["not judged: signoff ran the transistor corner's own passives"]
     else:
         status = result.returncode
     figures = figures_of(deck.parent / "run.log")
     failed = status != 0 or not figures
-    return figures, failed, result.stdout.strip().splitlines()[-3:]
+    return figures, failed, verdicts
 
 
 def table(results):
@@ -101,14 +104,19 @@ def table(results):
         "Each block's shortest bench, run once outside CI by `make crossings` (`tools/crossings.py`) on the",
         "schematic, with no mismatch. A crossing with swapped passives is the deck that `signoff sim` wrote",
         "for the transistor corner, rerun by ngspice with the resistor and capacitor libraries of the other",
-        "corner. Every figure that the deck printed is listed, failures too.",
+        "corner, so signoff judged only the transistor corner and its rows are not given there. A",
+        "crossing marked 'missed' is one where signoff reported a row missed or the run failed; with",
+        "swapped passives only a failed run counts.",
         "",
-        "| Bench | Block | Crossing | Ran | Figures |",
-        "|---|---|---|---|---|",
+        "| Bench | Block | Crossing | Result | Figures | signoff |",
+        "|---|---|---|---|---|---|",
     ]
-    for bench, block, name, figures, failed, tail in results:
-        shown = ", ".join(f"{key} {'/'.join(values)}" for key, values in figures.items()) or " ".join(tail)
-        lines.append(f"| {bench} | {block} | {name} | {'failed' if failed else 'yes'} | {shown} |")
+    for bench, block, name, figures, failed, verdicts, shown in results:
+        values = ", ".join(f"{key} {' / '.join(f'{float(value):.4g}' for value in figures[key])}"
+                           for key in shown if key in figures) or "no figure"
+        judged = not any(verdict.startswith("not judged") for verdict in verdicts)
+        result = "missed" if failed else "met" if judged else "ran"
+        lines.append(f"| {bench} | {block} | {name} | {result} | {values} | {'; '.join(verdicts)} |")
     return "\n".join(lines) + "\n"
 
 
@@ -123,21 +131,21 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
 
     def one(job):
-        bench, block, crossing = job
+        bench, block, shown, crossing = job
         try:
-            figures, failed, tail = run(bench, crossing, folder)
+            figures, failed, verdicts = run(bench, crossing, folder)
         except CrossingError as error:
-            figures, failed, tail = {}, True, [str(error)]
-        print(f"{bench} at {crossing[0]}: {'failed' if failed else 'ran'}", flush=True)
-        return bench, block, crossing[0], figures, failed, tail
+            figures, failed, verdicts = {}, True, [str(error)]
+        print(f"{bench} at {crossing[0]}: {'missed' if failed else 'met'}", flush=True)
+        return bench, block, crossing[0], figures, failed, verdicts, shown
 
-    jobs = [(bench, block, crossing) for bench, block in BENCHES
+    jobs = [(bench, block, shown, crossing) for bench, block, shown in BENCHES
             if not options.bench or bench in options.bench for crossing in CROSSINGS]
     with ThreadPoolExecutor(max_workers=options.workers) as pool:
         results = list(pool.map(one, jobs))
 
     (ROOT / options.report).write_text(table(results))
-    return 1 if any(failed for *_, failed, _ in results) else 0
+    return 1 if any(result[4] for result in results) else 0
 
 
 if __name__ == "__main__":

@@ -25,35 +25,39 @@ SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 ## Results
 
 Every figure is on the schematic (no layout is drawn yet) and comes from the run named beside it.
-`sim` is `signoff sim signoff/awasar.toml BENCH --corner CORNER`; "full run" is one `signoff run
-signoff/awasar.toml` on this machine. The model does not exist yet. Open rows are listed, with their
-reasons, in `signoff/pending`.
+`sim` is `signoff sim signoff/awasar.toml BENCH --corner CORNER`. The model does not exist yet. Open
+rows are listed, with their reasons, in `signoff/pending`, and every figure of a whole run is in the
+table that `signoff run` prints.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| ramp_typical, worst code error at tt | 1.5 LSB | 0.25 LSB, met (every code floor(x)) | full run, and sim ramp, tt |
-| ramp, two mismatch samples a corner | 1.5 LSB | tt 0.75 and 0.25, ff_hot 0.75 and 0.25, ss_cold 128 and 129 LSB: open | full run |
-| wake_time, release to first valid code | 2 us | 1.688 us (tt, ff_hot), 1.689 us (ss_cold), met | full run |
-| active_power_analog at tt, 25 MS/s | 1.2 mW | 0.438 mW, met | full run |
-| pd_current at tt | 1 uA | 0.171 uA, met (vcm draws 0.34 uA more) | sim pd, tt |
-| offset_trimmed, sigma of 30 samples | 4 mV | no figure: unresolved latch decisions near the trip point in 10, 19 and 1 samples at tt, ss_cold and ff_hot, and 3, 4 and 4 runs stopped near balance; the samples that gave a value show 2.87, 2.97 and 3.06 mV | full run |
-| offset_untrimmed, sigma (printed) | | no figure, as above; the samples that gave a value show 5.16, 2.44 and 6.98 mV | full run |
-| forward_bias | 0.4 V | 0.166 V (tt), 0.134 V (ss_cold), 0.116 V (ff_hot), met | full run |
-| loop_stability | 45 deg | 55.1 deg (tt), 57.0 deg (ss_cold), 53.0 deg (ff_hot), met | full run |
-| bias_startup | 400 ns | 149 ns (tt), 167 ns (ss_cold), 124 ns (ff_hot), met | full run |
-| late_decision (own row), bit cells with done withheld | 0 | 0 at every corner, met | full run at tt and ff_hot, sim bitcells at ss_cold |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0, met | full run |
-| ready_window (own row), clocks from ready rising to ready falling | 2500 | 2500, met | full run |
-| codes_after_window (own row), valid codes after the window | 0 | 0, met | full run |
-| trim_drift at 105 C (stretch) | 1 mV | 0.73 mV (tt), 0.10 mV (ss_cold), 3.03 mV (ff_hot) | full run |
-| ramp_40msps (stretch) | 1.5 LSB | 128 LSB (tt), 255 LSB (ss_cold), 1.25 LSB (ff_hot) | full run |
+| ramp_typical, worst code error at tt | 1.5 LSB | 0.25 LSB, met (every code floor(x)) | sim ramp, tt |
+| ramp, two mismatch samples a corner | 1.5 LSB | ss_cold 0.25 and 0.25 LSB (every code floor(x)); tt and ff_hot not run outside CI | sim ramp, ss_cold |
+| wake_time, release to first valid code | 2 us | 1.664 us (tt), 1.665 us (ss_cold, both samples), met | sim ramp, tt and ss_cold |
+| active_power_analog at tt, 25 MS/s | 1.2 mW | 0.524 mW, met | sim ramp, tt |
+| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.175 uA, met | sim pd, tt |
+| offset_trimmed, sigma of 30 samples | 4 mV | 2.05 (tt), 2.02 (ss_cold), 2.65 mV (ff_hot), met | sim offset |
+| offset_trimmed_mean (own row), mean of 30 samples | ±0.5 mV | −0.37 (tt), −0.07 (ss_cold), −0.24 mV (ff_hot), met | sim offset |
+| offset_untrimmed, sigma (printed) | | 5.14 (tt), 3.93 (ss_cold), 7.44 mV (ff_hot) | sim offset |
+| forward_bias | 0.4 V | 0.172 V (tt), 0.226 V (ss_cold), 0.130 V (ff_hot), met | sim trim, 280 trim clocks |
+| loop_stability | 45 deg | 47.2 deg at worst (ff_hot, 1.32 V, 0 C, 40 mV of trim), met | sim loop |
+| bias_startup | 400 ns | 149 ns (tt), 167 ns (ss_cold), 124 ns (ff_hot), met; the bias cell is the first cut's | full run of the first cut |
+| latch rows (own), strobe to done at 0.5 mV | 0.8 ns | 0.569 (tt), 0.781 (ss_cold), 0.497 ns (ff_hot), met | sim latch |
+| latch_trip (own), trip point without mismatch | ±0.1 mV | 0.060 (tt), 0.075 (ss_cold), 0.025 mV (ff_hot), met | sim latch |
+| late_decision (own row), bit cells with done withheld | 0 | 0 at every corner, met | sim bitcells |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0, met | sim logic |
+| ready_window (own row), clocks from ready rising to ready falling | 1400 | 1400, met | sim logic |
+| codes_after_window (own row), valid codes after the window | 0 | 0, met | sim logic |
+| trim_drift at 105 C (stretch) | 1 mV | 0.07 (tt), 0.002 (ss_cold), 0.33 mV (ff_hot) | sim hold |
+| ramp_40msps (stretch) | 1.5 LSB | not run outside CI | |
 | model_sndr, model_agreement | | not built | |
 | logic_bench, flow rows, active_power_logic | | not built | |
 
-The step deck (`benches/step.sp`), which has no row, converts one input at full speed and with a slow
-clock and reads the DAC and the latch at each strobe. At ss_cold (sim step) the latch took 1.4 to
-1.8 ns to decide even on large inputs, which is why the ss_cold ramp misses
-(`doc/failures/integration.md`). CPU times of every bench are in `doc/bench_times.md`.
+The step deck (`benches/step.sp`), which has no row, converts x = 128.25 at full speed and with a
+64 ns clock and reads the DAC and the latch at each strobe. At ss_cold (sim step) both runs gave
+code 128, and the top plates were within 0.012 LSB of their settled value at every strobe, the
+first trial included. CPU times of every bench are in `doc/bench_times.md`, and `make crossings`
+runs each block's shortest bench at the crossings of the ranges into `doc/crossings.md`.
 
 ## Tools
 
@@ -80,10 +84,10 @@ runs the tests and prints the open items.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: `comparator`, `cdac`, `bias`, `clkgen`, and `adc`, the top level |
+| `cells/` | one subcircuit a file: `comparator` (with its preamplifier, latch and trim loop), `cdac` (with its generated unit-capacitor array), `bias`, `clkgen`, and `adc`, the top level |
 | `rtl/` | the controller and its co-simulation wrapper |
 | `benches/` | ngspice decks, one for each transistor row |
-| `tools/` | measurement scripts that turn a deck's table into figures |
+| `tools/` | the ramp's measurement script, the converter of the controller's gate netlist to SPICE, the generator of the DAC array and the crossings runner |
 | `signoff/` | the configuration, the copied limits and the pending list |
-| `tests/` | tests of the scripts, `tests/cases/` and `tests/faults/` |
+| `tests/` | tests of the scripts, the Icarus reset bench and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, review table and notes on design failures |

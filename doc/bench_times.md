@@ -10,7 +10,7 @@ same deck.
 
 | Bench | Runs in a full run | One run at ss_cold | One run at tt | Plan's budget, one run |
 |---|---|---|---|---|
-| ramp, whole circuit, 16 conversions after the wake | 7 (tt, and two samples at each corner) | 19.0 min (sim, 300 trim clocks) | 13.6 min (sim, 300 trim clocks) | 10 min |
+| ramp, whole circuit, 16 conversions after the wake | 7 (tt, and two samples at each corner) | 11.4 min (sim, each sample); 19.0 min (sim, no mismatch, 300 trim clocks, with eight other runs on the machine) | 16.3 min (sim) | 10 min |
 | ramp at 400 MHz (stretch row `ramp_40msps`) | 3 | not timed | not timed | none |
 | offset, one mismatch sample | 90 (30 a corner) | 0.67 min (sim) | 0.57 min (sim) | 0.5 min |
 | trim, ten cases in one run | 12 (four points a corner) | 1.9 to 2.1 min (user) | | 1 min |
@@ -37,7 +37,12 @@ the circuit of the first cut and on the present one.
 | first cut | `set xtrtol=7` | 7,255 | 194 s |
 | first cut | `set xtrtol=7` and `.option klu` | 7,255 | 179 s |
 
-The options cut the time points by 41% and the CPU by 22%. The ramp deck now sets both. Each
+The options cut the time points by 41% and the CPU by 22%. The ramp deck now sets both. The whole
+ramp at tt gave the same 16 codes (every one floor(x)) and the same wake of 1.6644 us with and
+without them (`signoff sim signoff/awasar.toml ramp --corner tt`, and a hand run of the same deck
+with both options removed, which took 22.6 CPU-minutes). The power came out at 0.5238 and 0.5229 mW.
+With no mismatch detect decides at balance, and the two runs chose opposite wells (welln held at
+1.1961 V with the options, wellp at 1.1962 V without). Each
 unit capacitor of the DAC is now its own instance (512 in all), because copies made with `m` share
 one mismatch draw. The kit's `cap_cmim` has a 55 mohm series resistor and so an inner node, and the
 512 units cost 46% more CPU than one instance a bit, which undoes most of the gain from halving

@@ -84,3 +84,15 @@ clock. The controller's sample is the OR of a rising-edge flop that is high for 
 clock and a falling-edge copy of it, so tracking lasts 1.5 clocks. ptr7 rises half a period before
 tracking ends and strobe_en a clock later, so the MSB trial starts as the plates are enabled and has
 a whole period before its strobe.
+
+## Offset searches at reltol 1e-3
+
+The offset deck now finds each trip point by a successive-approximation search of 16 strobes,
+which cut a sample from about 45 s to about 25 s. At reltol 1e-3, 4 of the 30 ff_hot samples
+stopped with a time step too small while the latch regenerated near balance, and reruns of single
+samples disagreed with each other: one ff_hot sample gave a trimmed trip point of -2.58 mV at 1e-3
+with trap, +5.17 mV at 1e-4 and +5.16 mV at 1e-5. The held well integrates currents of a few nA for
+over a microsecond, and the loose tolerance lets that charge drift. The deck now runs at reltol
+1e-4, where every one of the 90 samples gave a value (about 35 s each), and the 1e-5 rerun of two
+samples agreed within 0.05 mV. The whole-circuit ramp still runs at 1e-3. Its codes have been
+compared with and without the speed options, but not at a tighter tolerance.
