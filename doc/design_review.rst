@@ -200,7 +200,7 @@ present circuit unless a row says otherwise.
        an offset deck that finds its trip points by successive approximation.
      - every bench timed with signoff sim, ``doc/bench_times.md``; one whole CI on a clean clone.
 
-       The options cut the ramp's time points by 41% and its CPU by 22% (hand runs of the first 600 ns at tt); a ramp takes 13.6 min at tt and 19.0 min at ss_cold, and an offset sample about 0.6 min instead of 1. A full run still needs about 250 CPU-minutes. Open, listed as ``cpu_budget``.
+       The options cut the ramp's time points by 41% and its CPU by 22% (hand runs of the first 600 ns at tt); a ramp takes 13.6 min at tt and 19.0 min at ss_cold, and an offset sample about 0.6 min instead of 1. One ``.ci/run`` on a clean clone took 38 minutes on 8 cores, and its signoff runs add up to about 245 CPU-minutes against 200. Open, listed as ``cpu_budget``.
    * - 20
      - The sampling gate was 833 ohm at ss_cold, a time constant of about 1.9 ns.
      - serious
@@ -232,7 +232,7 @@ present circuit unless a row says otherwise.
        specification is built.
      - ``ramp_40msps``.
 
-       Printed by the full run; not looked at further.
+       CI run on a clean clone: 0.75 LSB at worst (ss_cold), within the stretch row's 1.5 LSB. At 400 MHz the 64 bias clocks last 160 ns, less than the bias bench's worst start-up of 166.7 ns (ss, 1.08 V, 105 C), and the stretch ramp still passed at its three corners; not looked at further.
    * - 24
      - Decks that use the comparator alone must join each well to its hold node.
      - minor

@@ -25,31 +25,31 @@ SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 ## Results
 
 Every figure is on the schematic (no layout is drawn yet) and comes from the run named beside it.
-`sim` is `signoff sim signoff/awasar.toml BENCH --corner CORNER`. The model does not exist yet. Open
-rows are listed, with their reasons, in `signoff/pending`, and every figure of a whole run is in the
-table that `signoff run` prints.
+`sim` is `signoff sim signoff/awasar.toml BENCH --corner CORNER`; "CI" is the `signoff run` of one
+`.ci/run` on a clean clone of this circuit. The model does not exist yet. Open rows are listed, with
+their reasons, in `signoff/pending`.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | ramp_typical, worst code error at tt | 1.5 LSB | 0.25 LSB, met (every code floor(x)) | sim ramp, tt |
-| ramp, two mismatch samples a corner | 1.5 LSB | ss_cold 0.25 and 0.25 LSB (every code floor(x)); tt and ff_hot not run outside CI | sim ramp, ss_cold |
-| wake_time, release to first valid code | 2 us | 1.664 us (tt), 1.665 us (ss_cold, both samples), met | sim ramp, tt and ss_cold |
+| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 and 0.25 (tt), 0.25 and 0.25 (ss_cold), 0.75 and 0.25 LSB (ff_hot), met | CI |
+| wake_time, release to first valid code | 2 us | 1.6643 to 1.6645 us over every sample, met | CI |
 | active_power_analog at tt, 25 MS/s | 1.2 mW | 0.524 mW, met | sim ramp, tt |
-| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.175 uA, met | sim pd, tt |
+| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.188 uA, met | CI |
 | offset_trimmed, sigma of 30 samples | 4 mV | 2.05 (tt), 2.02 (ss_cold), 2.65 mV (ff_hot), met | sim offset |
 | offset_trimmed_mean (own row), mean of 30 samples | ±0.5 mV | −0.37 (tt), −0.07 (ss_cold), −0.24 mV (ff_hot), met | sim offset |
 | offset_untrimmed, sigma (printed) | | 5.14 (tt), 3.93 (ss_cold), 7.44 mV (ff_hot) | sim offset |
-| forward_bias | 0.4 V | 0.172 V (tt), 0.226 V (ss_cold), 0.130 V (ff_hot), met | sim trim, 280 trim clocks |
-| loop_stability | 45 deg | 47.2 deg at worst (ff_hot, 1.32 V, 0 C, 40 mV of trim), met | sim loop |
-| bias_startup | 400 ns | 149 ns (tt), 167 ns (ss_cold), 124 ns (ff_hot), met; the bias cell is the first cut's | full run of the first cut |
-| latch rows (own), strobe to done at 0.5 mV | 0.8 ns | 0.569 (tt), 0.781 (ss_cold), 0.497 ns (ff_hot), met | sim latch |
+| forward_bias | 0.4 V | 0.223 V at worst (ss_cold, 1.08 V, 0 C), met | CI |
+| loop_stability | 45 deg | 47.2 deg at worst (ff_hot, 1.32 V, 0 C, 40 mV of trim), met | CI |
+| bias_startup | 400 ns | 166.7 ns at worst (ss_cold, 1.08 V, 105 C), met | CI |
+| latch_speed (own), strobe to done at 0.5 mV | 0.8 ns | 0.569 (tt), 0.781 (ss_cold), 0.497 ns (ff_hot), met | sim latch, and CI |
 | latch_trip (own), trip point without mismatch | ±0.1 mV | 0.060 (tt), 0.075 (ss_cold), 0.025 mV (ff_hot), met | sim latch |
 | late_decision (own row), bit cells with done withheld | 0 | 0 at every corner, met | sim bitcells |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0, met | sim logic |
 | ready_window (own row), clocks from ready rising to ready falling | 1400 | 1400, met | sim logic |
 | codes_after_window (own row), valid codes after the window | 0 | 0, met | sim logic |
-| trim_drift at 105 C (stretch) | 1 mV | 0.07 (tt), 0.002 (ss_cold), 0.33 mV (ff_hot) | sim hold |
-| ramp_40msps (stretch) | 1.5 LSB | not run outside CI | |
+| trim_drift at 105 C (stretch) | 1 mV | 0.34 mV at worst (ff_hot), met | CI |
+| ramp_40msps (stretch) | 1.5 LSB | 0.75 LSB at worst (ss_cold), met | CI |
 | model_sndr, model_agreement | | not built | |
 | logic_bench, flow rows, active_power_logic | | not built | |
 

@@ -55,8 +55,10 @@ therefore save up to about 40% of the wake's time points. It is not built.
 
 ## Where the budget stands
 
-At the times above a full run needs about 7 x 17 + 3 x 15 min for the ramps, 90 x 0.5 min for the
-offset samples, 12 x 2 min for the trim and 3 x 5 min for the hold, with a few minutes for the
-rest: about 250 CPU-minutes, against 200. The ramp is still the largest cost, and the 330-clock
-trim that the loop needs at ss_cold makes the wake 75% of its clocks. This is open and listed as
-`cpu_budget` in `signoff/pending`.
+One `.ci/run` on a clean clone of the present circuit took 38 minutes on 8 cores. The runs of its
+`signoff run`, read off their folders as above, add up to about 245 minutes: 136 for the ten
+ramps (12.7 to 18.3 minutes each), 54 for the 90 offset samples, 27 for the trim, 17 for the hold
+and 11 for the rest, with about 2 more for the planted faults. That is over the 200 CPU-minute
+bound, and a 2-core machine would need about two hours. The ramp is still the largest cost, and
+the 330-clock trim that the loop needs at ss_cold makes the wake 71% of its clocks. This is open
+and listed as `cpu_budget` in `signoff/pending`.

@@ -75,14 +75,15 @@ capacitor sizes in `cells/`). The plan is a drawn core of 0.015 mm² and a macro
 ## Results
 
 All rows below are on the schematic, from `signoff sim signoff/awasar.toml BENCH --corner CORNER`
-("sim"). Worst values over the points and samples each row names.
+("sim") or from the `signoff run` of one `.ci/run` on a clean clone ("CI"). Worst values over the
+points and samples each row names.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Ramp, worst code error, 16 points | 1.5 LSB | 0.25 (no mismatch) | 0.25 and 0.25 (two samples) | not run | sim ramp |
-| Wake, pd release to first valid code | 2 us | 1.664 us | 1.665 us | not run | sim ramp |
-| Active power at 25 MS/s, transistors | 1.2 mW | 0.524 mW | 0.367 mW | not run | sim ramp |
-| Power-down current into vdd, vref and vcm | 1 uA | 0.175 uA | | | sim pd |
+| Ramp, worst code error, 16 points, two mismatch samples | 1.5 LSB | 0.25 and 0.25 | 0.25 and 0.25 | 0.75 and 0.25 | CI |
+| Wake, pd release to first valid code | 2 us | 1.6644 us | 1.6645 us | 1.6644 us | CI |
+| Active power at 25 MS/s, transistors | 1.2 mW | 0.524 mW | 0.367 mW | not run | CI at tt, sim ramp at ss_cold |
+| Power-down current into vdd, vref and vcm | 1 uA | 0.188 uA | | | CI |
 | Offset after trim, sigma of 30 samples | 4 mV | 2.05 mV | 2.02 mV | 2.65 mV | sim offset |
 | Offset after trim, mean of 30 samples | ±0.5 mV (own row) | −0.37 mV | −0.07 mV | −0.24 mV | sim offset |
 | Offset before trim, sigma of 30 samples | printed | 5.14 mV | 3.93 mV | 7.44 mV | sim offset |
@@ -91,7 +92,7 @@ All rows below are on the schematic, from `signoff sim signoff/awasar.toml BENCH
 | Latch, strobe to done at 0.5 mV | 0.8 ns (plan) | 0.569 ns | 0.781 ns | 0.497 ns | sim latch |
 | Preamplifier gain | 2.7 to 3.5 (plan) | 3.26 | 3.25 | 3.01 | sim latch |
 | Sampling network time constant, worst level | 0.95 ns (plan) | 0.434 ns | 0.897 ns | 0.355 ns | sim switches |
-| Held-trim drift in 10 us at 105 C | 1 mV (stretch) | 0.07 mV | 0.002 mV | 0.33 mV | sim hold |
+| Held-trim drift in 10 us at 105 C | 1 mV (stretch) | 0.07 mV | 0.002 mV | 0.34 mV | sim hold, and CI at ff_hot |
 | Late decisions in the bit cells | 0 (own row) | 0 | 0 | 0 | sim bitcells |
 
 The phase margin is at least 47.2 degrees over every corner, supply and temperature (worst at
