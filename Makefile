@@ -9,9 +9,9 @@ RTL := rtl/sar_ctrl.sv
 COSIM := build/cosim/sar_cosim.so
 SYNTH := build/synth/sar_ctrl.v build/synth/sar_ctrl.spice
 
-.PHONY: all synth reset-test crossings clean
+.PHONY: all synth reset-test crossings clean layout
 
-all: $(COSIM) synth
+all: $(COSIM) synth layout
 
 # vlnggen names the library after the first .v file and builds in the current folder
 $(COSIM): rtl/sar_cosim.v $(RTL)
@@ -55,3 +55,19 @@ build/reset/controller_reset.vvp: tests/controller_reset_tb.sv $(RTL)
 # Shortest bench of each block at the crossings of the ranges, outside CI
 crossings: all
 	python3 tools/crossings.py
+
+# Drawn comparator core: Magic writes the raw GDS, and a KLayout pass adds the rhigh layers
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/comparator.gds
+
+build/comparator.gds: layout/comparator.tcl layout/rhigh_layers.py cells/comparator.sp \
+		cells/comparator_preamp.sp cells/comparator_latch.sp cells/comparator_trim.sp \
+		cells/comparator_logic.sp
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/comparator.tcl \
+		> magic.log 2>&1 < /dev/null || (tail -20 magic.log; false)
+	grep -q "^comparator:" build/layout/magic.log || (tail -20 build/layout/magic.log; false)
+	$(PYTHON_EXE) layout/rhigh_layers.py build/layout/comparator_raw.gds $@

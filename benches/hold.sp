@@ -2,7 +2,7 @@
 
 * the wake counts repeat the controller's parameters
 .param tclk=4n trelease=50n
-.param sync_clocks=2 bias_clocks=64 detect_clocks=8 trim_clocks=330
+.param sync_clocks=2 bias_clocks=64 detect_clocks=8 trim_clocks=250
 .param window_clocks=2500 convert_clocks=400
 .param tdetect={trelease + (sync_clocks + bias_clocks)*tclk}
 .param ttrim={tdetect + detect_clocks*tclk}
@@ -33,11 +33,13 @@ Xbias vdd 0 pd vbp vbn bias
 * binary search from 300 mV towards balance, alternating in sign, once each clock. Only the
 * first 400 clocks convert, because every strobe costs time steps. The rest of the 10 us holds
 * with the inputs at vcm, and the window figure is extrapolated from the converting part.
+* The pattern must repeat in exactly ten clocks. At 40.1 ns its steps slid onto the strobes
+* late in the window and moved the offset read by 0.2 mV.
 Vsearch search 0 pwl(0 0 {tready} 0 {tready+8n} 0 {tready+8.1n} 0.3 {tready+12n} 0.3 {tready+12.1n} -0.15
 + {tready+16n} -0.15 {tready+16.1n} 0.075 {tready+20n} 0.075 {tready+20.1n} -0.0375
 + {tready+24n} -0.0375 {tready+24.1n} 0.019 {tready+28n} 0.019 {tready+28.1n} -0.0094
 + {tready+32n} -0.0094 {tready+32.1n} 0.0047 {tready+36n} 0.0047 {tready+36.1n} -0.0023
-+ {tready+40n} -0.0023 {tready+40.1n} 0) r={tready}
++ {tready+39.9n} -0.0023 {tready+40n} 0) r={tready}
 Vwindow window 0 pwl(0 0 {tready} 0 {tready+100p} 1 {tconvert} 1 {tconvert+100p} 0)
 Bplates swing 0 v = v(search)*v(window)
 Einp inp_plate cm swing 0 0.5

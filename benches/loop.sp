@@ -36,15 +36,27 @@ Iprobep 0 wellp dc 0 ac 0
 Vproben welln holdn dc 0 ac {1-polv}
 Iproben 0 welln dc 0 ac 0
 
-.option rshunt=1e12
+* DC pins on the hold nodes, closed (1 ohm) only for the selected well
+* ngspice does not find the closed loop's operating point from scratch at every point, so the
+* control block pins the well and moves the pin until it carries no current. At 100 Hz the
+* inductor is 6e14 ohm, far above rshunt.
+Vpinp vdd pinp_s 0
+Rpinp pinp_s pinp_l 1e15
+Lpinp pinp_l holdp 1e12
+Vpinn vdd pinn_s 0
+Rpinn pinn_s pinn_l 1e15
+Lpinn pinn_l holdn 1e12
 
-* Known state for the operating point: the latch's keepers hold comp low, the selected well
-* starts near its trimmed level and the other at vdd.
+* KLU, because with the default solver the first pinned point at -40 mV, ss_cold 1.08 V 0 C
+* still fails from scratch
+.option rshunt=1e12 klu
+
+* Known state: the latch's keepers hold comp low and the floating sources of the disabled
+* output transistors start at 0.1 V. The wells get no nodeset, because one on the pinned well
+* fights the pin.
 .nodeset v(comp)=0 v(xdut.xlat.comp_n)=1.2 v(xdut.xlat.dummy)=0 v(xdut.xlat.dummy_n)=1.2
-.nodeset v(holdp)={vdd - polv*(0.01 + 7*abs(offset))}
-.nodeset v(wellp)={vdd - polv*(0.01 + 7*abs(offset))}
-.nodeset v(holdn)={vdd - (1-polv)*(0.01 + 7*abs(offset))}
-.nodeset v(welln)={vdd - (1-polv)*(0.01 + 7*abs(offset))}
+.nodeset v(xdut.xtrm.sp)=0.1 v(xdut.xtrm.sn)=0.1 v(xdut.xtrm.scp)=0.1 v(xdut.xtrm.scn)=0.1
+.nodeset v(xdut.xtrm.dfp)=0.1 v(xdut.xtrm.dfn)=0.1 v(xdut.xtrm.dcp)=0.1 v(xdut.xtrm.dcn)=0.1
 .nodeset v(xdut.xtrm.da)=0.33 v(xdut.xtrm.g1)=0.35 v(xdut.xtrm.vbp2)={vdd - 0.3}
 .nodeset v(xdut.outp)=0.25 v(xdut.outn)=0.25 v(xdut.xtrm.avp)=0.25 v(xdut.xtrm.avn)=0.25
 
@@ -59,21 +71,53 @@ while n <= 4
   alterparam offset = $offset_now
   alterparam polv = $pol_now
   reset
-  op
+  if $pol_now = 1
+    set pin = vpinp
+    set pin_resistor = rpinp
+  else
+    set pin = vpinn
+    set pin_resistor = rpinn
+  end
+  alter $pin_resistor = 1
+
+  * pin current against well drop
+  * The pinned well is swept down from vdd, so every point is an open-loop solution that
+  * continues from the last one. Where the pin carries no current is the closed loop's own
+  * operating point.
+  dc $pin 0 0.6 0.5m
+  let pin_current = i($pin)
+  let drop = -1
+  meas dc drop when pin_current=0 cross=1
+  if drop < 0
+    echo "error: the pin current has no zero between vdd and vdd - 0.6 V"
+    quit 1
+  end
+  let approach_step = drop/200
+  let approach_stop = drop + approach_step/2
+  set drop_now = $&drop
+  set step_now = $&approach_step
+  set stop_now = $&approach_stop
+
+  * Every op starts from the solution that the analysis before it left behind, and an ac
+  * analysis leaves its small-signal solution there. Each ac therefore follows a reset and a
+  * sweep from vdd that ends on the pin voltage. The stop is half a step long because the
+  * step is rounded when it is passed on, and a last point short of the pin voltage lets the
+  * next op fail.
+  reset
+  alter $pin_resistor = 1
+  alter $pin dc = $drop_now
+  dc $pin 0 $stop_now $step_now
   let offset_mv = 1000*$offset_now
   let polarity = $pol_now
   if $pol_now = 1
-    let well_v = v(holdp)
+    let well_v = v(holdp)[200]
   else
-    let well_v = v(holdn)
+    let well_v = v(holdn)[200]
   end
-  print offset_mv polarity well_v
+  let pin_current_na = 1e9*i($pin)[200]
+  print offset_mv polarity well_v pin_current_na
 
   * voltage injection
-  alter vprobep acmag=$pol_now
-  alter vproben acmag=1-$pol_now
-  alter iprobep acmag=0
-  alter iproben acmag=0
   ac dec 20 100 1g
   if $pol_now = 1
     let vx = v(wellp)
@@ -89,10 +133,14 @@ while n <= 4
   set first = $curplot
 
   * current injection
+  reset
+  alter $pin_resistor = 1
+  alter $pin dc = $drop_now
   alter vprobep acmag=0
   alter vproben acmag=0
   alter iprobep acmag=$pol_now
   alter iproben acmag=1-$pol_now
+  dc $pin 0 $stop_now $step_now
   ac dec 20 100 1g
   if $pol_now = 1
     let vy = v(wellp)
@@ -108,16 +156,21 @@ while n <= 4
   let phase = 180*ph(loop_gain)/pi
   let dc_loop_gain_db = db(magnitude[0])
   print dc_loop_gain_db
-  * Near vdd the output stage is in triode and the loop gain can stay below 1, so the
-  * margin is measured only where there is a crossover.
-  if magnitude[0] > 1
-    meas ac crossover_hz when magnitude=1 fall=1
-    meas ac phase_cross find phase when magnitude=1 fall=1
-    let phase_margin_deg = 180 + phase_cross
-    print crossover_hz phase_margin_deg
-  else
-    echo "loop gain below 1 at every frequency, no crossover"
+
+  * A case with no crossover stops the run, so that no case is skipped without notice.
+  if magnitude[0] <= 1
+    echo "error: loop gain below 1 at every frequency, no crossover"
+    quit 1
   end
+  let crossover_hz = -1
+  meas ac crossover_hz when magnitude=1 fall=1
+  if crossover_hz < 0
+    echo "error: no crossover found"
+    quit 1
+  end
+  meas ac phase_cross find phase when magnitude=1 fall=1
+  let phase_margin_deg = 180 + phase_cross
+  print crossover_hz phase_margin_deg
   let n = n + 1
 end
 .endc

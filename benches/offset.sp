@@ -8,7 +8,7 @@
 .param tclk=4n
 .param trelease=50n
 * the wake counts repeat the controller's parameters, with a longer detect step
-.param bias_clocks=64 trim_clocks=330
+.param bias_clocks=64 trim_clocks=250
 .param search_clocks=16
 .param tdetect={trelease + (2 + bias_clocks)*tclk}
 .param detect_clocks={search_clocks + 16}

@@ -9,7 +9,7 @@
 .param trelease=50n
 * first sampling clock after release, clock gate, reset synchroniser and the wake; the counts
 * repeat the controller's parameters
-.param bias_clocks=64 detect_clocks=8 trim_clocks=330 hold_clocks=2
+.param bias_clocks=64 detect_clocks=8 trim_clocks=250 hold_clocks=2
 .param twake={trelease + (3 + bias_clocks + detect_clocks + trim_clocks + hold_clocks)*tclk}
 * input moves in the middle of the decisions of the conversion before
 .param tstep={twake - 5*tclk}

@@ -2,7 +2,7 @@
 
 * the wake counts repeat the controller's parameters
 .param tclk=4n trelease=50n
-.param sync_clocks=2 bias_clocks=64 detect_clocks=8 trim_clocks=330
+.param sync_clocks=2 bias_clocks=64 detect_clocks=8 trim_clocks=250
 .param tdetect={trelease + (sync_clocks + bias_clocks)*tclk}
 .param ttrim={tdetect + detect_clocks*tclk}
 .param thold={ttrim + trim_clocks*tclk}

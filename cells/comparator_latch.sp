@@ -15,8 +15,6 @@ XM1 da ga tail vdd sg13_lv_pmos w=3u l=0.2u ng=2 $ area for about 3 mV sigma a d
 XM2 db gb tail vdd sg13_lv_pmos w=3u l=0.2u ng=2 $ matches
 XR1 da clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ reset
 XR2 db clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ reset
-XW1 da vss cparasitic c=1f
-XW2 db vss cparasitic c=1f
 
 * regenerative stage, outputs held at vdd while da and db are low
 * XM3 and XM4 must hold qa and qb well above the cross-coupled pair while the tail turns on,
@@ -28,8 +26,6 @@ XM7 qa qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, it only restores the
 XM8 qb qa vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matches
 XM3 qa da vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ input, lets go of qa as da rises
 XM4 qb db vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ matches
-XW3 qa vss cparasitic c=1f
-XW4 qb vss cparasitic c=1f
 
 * buffers, the same load on qa and qb whatever comp holds
 XI3 vdd vss qa set comparator_latch_driver wp=1.5u wn=0.75u
@@ -47,7 +43,6 @@ XDP dummy clear_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ mirrors the comp driv
 XDN dummy set vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XDI vdd vss dummy dummy_n comparator_inv
 XDK dummy dummy_n vdd vss comparator_latch_keeper
-XWD dummy vss cparasitic c=2f
 
 * done, one gate after either side, with less drive than comp so that comp leads
 XGD vdd vss set_b clear_b done comparator_latch_nand2

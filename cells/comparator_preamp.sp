@@ -5,7 +5,4 @@ XMP outp inp tail wellp sg13_lv_pmos w=16u l=0.13u ng=4 $ wide for headroom at 1
 XMN outn inn tail welln sg13_lv_pmos w=16u l=0.13u ng=4 $ matches the inp device
 XRP outp vss vss rhigh w=1u l=3.4u b=0 $ 5 kohm, 0.25 V output level
 XRN outn vss vss rhigh w=1u l=3.4u b=0 $ matches the other load
-XW1 tail vss cparasitic c=5f
-XW2 outp vss cparasitic c=3f
-XW3 outn vss cparasitic c=3f
 .ends comparator_preamp

@@ -1,4 +1,4 @@
-* averagers, error amplifier, output stages and floor clamp
+* averagers, error amplifier, output and reference stages, floor clamp
 .subckt comparator_trim vdd vss inp inn outp outn vbp vbn pol trim_amp trim_drive pd holdp holdn
 
 * controls
@@ -15,8 +15,7 @@ XC9 vdd vss enn ennb comparator_inv
 * charging when pd fell cannot unbalance detect. released is set by trim_drive and cleared by pd.
 XC12 vdd vss pd released_b released comparator_nor2
 XC13 vdd vss trim_drive released released_b comparator_nor2
-XC10 vdd vss pd polb released_b hbp comparator_nor3
-XC11 vdd vss pd pol released_b hbn comparator_nor3
+XC10 vdd vss pd released_b hold_off comparator_nor2
 
 * averager switches
 * The averagers follow the preamplifier from release until the hold ends, so the amplifier
@@ -33,6 +32,12 @@ XC20 vdd vss enpc enpcb comparator_inv
 XC21 vdd vss ennc enncb comparator_inv
 XC22 vdd vss eab settled kick comparator_nor2
 
+* loads of both wells
+XC23 vdd vss trim_drive_b pd drive comparator_nor2
+XC24 vdd vss drive drive_b comparator_inv
+XC25 vdd vss drive_b fine coarse comparator_nor2
+XC26 vdd vss coarse coarse_b comparator_inv
+
 * output enable delay
 * The output stages start about 100 ns after the amplifier, once its mirror has charged.
 * Until then g1 is held low. Otherwise g1 rises while da charges, the output transistors
@@ -44,12 +49,12 @@ XDL3 vdd vss ramp settled_b comparator_inv
 XDL4 vdd vss settled_b settled comparator_inv
 
 * coarse phase timer
-* For the first 500 to 700 ns the averagers are bypassed and the coarse output stages help,
+* For the first 190 to 740 ns the averagers are bypassed and the coarse output stages help,
 * so the large move ends without the overshoot that the averager's lag gives while the
 * amplifier is saturated. The fine loop, with the averagers, then settles the last mV.
 XFL1 fine_ramp vbp vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
 XFL2 fine_ramp eab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the ramp between trims
-XFLC fine_ramp vss cap_cmim w=20u l=20u $ 0.6 pF
+XFLC fine_ramp vss cap_cmim w=23u l=23u $ 0.8 pF, long enough for the coarse move at ff 1.08 V 105 C
 XFL3 vdd vss fine_ramp fine_b comparator_inv
 XFL4 vdd vss fine_b fine comparator_inv
 
@@ -72,10 +77,10 @@ XMB2 ea_b polb avn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC curr
 * supply gating
 * The current sources keep their gates on vbp and lose their supply instead. Gating vbp
 * itself dumps the gates' charge into the bias, which then takes 300 ns to recover at ss_cold.
-XSB1 vdde eab vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ 10 mV drop at 45 uA
+XSB1 vdde eab vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ under 20 mV drop with the trim running
 
 * first stage
-XT tail vbp vdde vdd sg13_lv_pmos w=2u l=1u ng=1 $ 10 uA, one unit
+XT tail vbp vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units, so g1 lags the coarse phase by less and it overshoots less
 XPA da ea_a tail vdd sg13_lv_pmos w=8u l=2u ng=1 $ long for gain, 0.6 mV sigma a device
 XPB g1 ea_b tail vdd sg13_lv_pmos w=8u l=2u ng=1 $ matches
 * self-cascoded mirror: the wide upper device keeps the long lower one near the edge of
@@ -84,8 +89,8 @@ XNA1 dam da vss vss sg13_lv_nmos w=8u l=4u ng=1 $ long lower device
 XNA2 da da dam vss sg13_lv_nmos w=16u l=1u ng=1 $ eight times the lower device's W/L
 XNB1 g1m da vss vss sg13_lv_nmos w=8u l=4u ng=1 $ matches
 XNB2 g1 da g1m vss sg13_lv_nmos w=16u l=1u ng=1 $ matches
-XW1 g1 vss cparasitic c=3f
 XG1C g1 settled_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds the output transistors off until the mirror has charged
+XDAC da eab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ clears da when the amplifier stops, so the reference copies turn off with g1 at the hold
 
 * load bias from a replica of the fine output transistor at g1 = da
 * Eight copies give vbp2 enough current to settle within the trim. A single copy left it
@@ -114,33 +119,44 @@ XFR vfg vfg floor vss sg13_lv_nmos w=1u l=0.5u ng=1 $ replica of the clamp follo
 
 * output stages
 * The loads sit behind a series switch, so that in the hold the off loads leak through a stack.
-XPSP loadp enpb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series switch
-XP2P holdp gpp loadp vdd sg13_lv_pmos w=3u l=2u ng=1 $ three units, so the well rests at vdd with no error
-XSGP1 gpp enpb vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the load
-XSGP2 gpp enp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ load off
+* The unselected well gets the same stages with their gates at da, the first stage's balance
+* level. With no offset both wells then sag alike and the loop settles at g1 = da, so neither
+* the finite gain nor the triode load near vdd leaves a residual.
+XPSP loadp drive_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series switch
+XP2P holdp gpp loadp vdd sg13_lv_pmos w=1.5u l=2u ng=1 $ one and a half units, so a full trim balances near g1 = da at ff 105 C
+XSGP1 gpp drive_b vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the load
+XSGP2 gpp drive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ load off
 XN2P holdp g1 sp vss sg13_lv_nmos w=0.15u l=24u ng=1 $ fine, tens of nA at rest
 XENP sp enp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
-XPCP holdp gcp loadp vdd sg13_lv_pmos w=8u l=2u ng=1 $ coarse load, eight units, so the coarse phase ends short of the target
-XSCP1 gcp enpcb vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the coarse load
-XSCP2 gcp enpc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ coarse load off
+XPCP holdp gcp loadp vdd sg13_lv_pmos w=24u l=2u ng=1 $ 24 units, twice the coarse transistor at g1 = da at ff 105 C, so the coarse phase ends short
+XSCP1 gcp coarse_b vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the coarse load
+XSCP2 gcp coarse vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ coarse load off
 XNCP holdp g1 scp vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ coarse, about 6 uA with g1 high
 XECP scp enpc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
-XHP holdp hbp vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ well at vdd when not selected
+XDFP holdp da dfp vss sg13_lv_nmos w=0.15u l=24u ng=1 $ reference copy of XN2P, on when the other well is selected
+XEDFP dfp enn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
+XDCP holdp da dcp vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ reference copy of XNCP
+XEDCP dcp ennc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
+XHP holdp hold_off vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ well at vdd until the trim starts
 XFP vdd vfg holdp vss sg13_lv_nmos w=1u l=0.5u ng=1 $ floor clamp
 XCHP holdp vss cap_cmim w=51.6u l=51.6u $ 4 pF hold, for a low crossover and a small drift
 
-XPSN loadn ennb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series switch
-XP2N holdn gpn loadn vdd sg13_lv_pmos w=3u l=2u ng=1 $ three units, so the well rests at vdd with no error
-XSGN1 gpn ennb vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the load
-XSGN2 gpn enn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ load off
+XPSN loadn drive_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series switch
+XP2N holdn gpn loadn vdd sg13_lv_pmos w=1.5u l=2u ng=1 $ one and a half units, so a full trim balances near g1 = da at ff 105 C
+XSGN1 gpn drive_b vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the load
+XSGN2 gpn drive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ load off
 XN2N holdn g1 sn vss sg13_lv_nmos w=0.15u l=24u ng=1 $ fine, tens of nA at rest
 XENN sn enn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
-XPCN holdn gcn loadn vdd sg13_lv_pmos w=8u l=2u ng=1 $ coarse load, eight units, so the coarse phase ends short of the target
-XSCN1 gcn enncb vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the coarse load
-XSCN2 gcn ennc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ coarse load off
+XPCN holdn gcn loadn vdd sg13_lv_pmos w=24u l=2u ng=1 $ 24 units, twice the coarse transistor at g1 = da at ff 105 C, so the coarse phase ends short
+XSCN1 gcn coarse_b vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the coarse load
+XSCN2 gcn coarse vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ coarse load off
 XNCN holdn g1 scn vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ coarse, about 6 uA with g1 high
 XECN scn ennc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
-XHN holdn hbn vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ well at vdd when not selected
+XDFN holdn da dfn vss sg13_lv_nmos w=0.15u l=24u ng=1 $ reference copy of XN2N, on when the other well is selected
+XEDFN dfn enp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
+XDCN holdn da dcn vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ reference copy of XNCN
+XEDCN dcn enpc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
+XHN holdn hold_off vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ well at vdd until the trim starts
 XFN vdd vfg holdn vss sg13_lv_nmos w=1u l=0.5u ng=1 $ floor clamp
 XCHN holdn vss cap_cmim w=51.6u l=51.6u $ 4 pF hold, for a low crossover and a small drift
 .ends comparator_trim

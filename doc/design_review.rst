@@ -158,11 +158,13 @@ present circuit unless a row says otherwise.
        300 clocks, and slewing 0.3 V of well on 2 pF with 0.3 to 0.6 uA added to it.
      - serious
      - The trim runs in two phases. A coarse phase with the averagers bypassed pulls the well with
-       a few uA for 500 to 700 ns, and a fine phase with the averagers in the loop ends it. 330 trim
-       clocks, 64 bias clocks, a wake of 1.66 us.
+       a few uA, and a fine phase with the averagers in the loop ends it. The fine loads are 1.5
+       units and the coarse loads 24, because at ff 105 C the fine transistor runs in moderate
+       inversion and a 3-unit load left it almost no pull-down. 250 trim clocks, 64 bias clocks, a
+       wake of 1.34 us.
      - trim bench at every supply and temperature point; ramp ``wake_us``.
 
-       Runs (sim trim, 280 clocks): ±40 mV ends within 1 mV at 7 of 12 points, ss_cold 1.08 V 0 C included (-0.84 and 0.96 mV, and -0.57 and 0.67 mV with 330 clocks); it misses at ff 1.32 V 105 C (1.45 and -1.52 mV) and ff 1.08 V 105 C (2.96 mV). Open, listed as ``trim_settling``. The wake in the ramp was 1.664 us at tt and 1.665 us at ss_cold in both mismatch samples, whose codes were all floor(x) (sim ramp).
+       Runs (sim trim, schematic, 250 clocks): ±40 mV ends within 0.82 mV at all 12 points, worst at tt 1.08 V 105 C (third attempt, ``doc/failures/trim.md``), now held by the own row ``trim_residual``. The ramp at ss_cold with no mismatch gave a wake of 1.3445 us and every code floor(x) (sim ramp, schematic).
    * - 16
      - sample fell and strobe_en rose on the same edge, so the first trial had about 1 ns at
        ss_cold and was 4.5 LSB short at its strobe.
@@ -180,10 +182,14 @@ present circuit unless a row says otherwise.
        the output transistor shared the well's charge with its floating source (8 mV off the well);
        the well then sat against vdd with a first-stage gain of 21. g1 is now held low until the
        output stages start, the averagers follow the preamplifier from release, and the mirror is
-       self-cascoded (gain about 46).
+       self-cascoded (gain about 46). That still left -1.52 mV when hot, because the selected well
+       had to rest against vdd, where its output stage is in triode. The reference well now has its
+       own copy of the output stages with their gates at da, so with no offset both wells sag alike
+       and the loop settles at g1 = da. A small NMOS clears da when the amplifier stops, so that
+       the reference copies turn off at the hold.
      - trim bench at 0 mV.
 
-       Runs (sim trim, 280 clocks): -0.32 to -0.59 mV at 0 C and -0.69 to -1.52 mV at 105 C. Better, still over the 0.5 mV line when hot. Open, listed as ``zero_offset_trim``.
+       Runs (sim trim, schematic, 250 clocks): within 0.03 mV at every point but ff 1.08 V 105 C, where it is -0.052 mV. Met.
    * - 18
      - Each DAC bit was one cap_cmim with m = k, so the MSB's mismatch was 11 times the kit's.
      - serious
@@ -216,7 +222,7 @@ present circuit unless a row says otherwise.
        clocks, from the hold bench at ff_hot.
      - hold deck at 105 C, converting for 400 clocks; own row ``ready_window``.
 
-       Runs (sim hold, 105 C): 1378, 1609 and 1411 clocks within 0.5 mV at tt, ss_cold and ff_hot, extrapolated from 400 converting clocks; drift in 10 us 0.07, 0.002 and 0.33 mV. The extrapolation and an unexplained offset change while converting are listed as ``hold_window``.
+       Runs (sim hold, 105 C, schematic, with the reference-well stage): 1393 clocks within 0.5 mV at ff_hot, extrapolated from 400 converting clocks, and a drift of 0.457 mV in 10 us. A hand run of the same deck converting for 1400 clocks moved the held offset by 0.291 mV. The bench's own extrapolation is still 7 clocks short, listed as ``hold_window``.
    * - 22
      - vcm drew 0.34 uA in power-down, unexplained.
      - minor
@@ -240,7 +246,7 @@ present circuit unless a row says otherwise.
        loop deck breaks the loop there with its Tian probe.
      - offset, trim, hold, latch and loop decks.
 
-       The loop deck found its operating point by gmin stepping at every point, with no transient fallback (sim loop).
+       The comparator is drawn with the same ports, and ``signoff/comparator.toml`` breaks the extracted loop at them. The loop deck now pins the selected hold node and sweeps the pin to the point where it carries no current. On the extracted core it meets its row at every point, but three operating points are reached only through ngspice's transient fallback, and on the schematic some cases at 0 C find none. Listed as ``loop_operating_point``.
    * - 25
      - Conversions moved the held well, which the hold bench never saw.
      - minor

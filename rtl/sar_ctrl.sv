@@ -10,7 +10,7 @@
 module sar_ctrl #(
     parameter int BIAS_CYCLES = 64,
     parameter int DETECT_CYCLES = 8,
-    parameter int TRIM_CYCLES = 330,
+    parameter int TRIM_CYCLES = 250,
     parameter int HOLD_CYCLES = 2,
     // Conversions stop after 5.6 us, the longest hold within 0.5 mV of the
     // trimmed offset at ff 1.32 V 105 C in the hold bench.

@@ -53,6 +53,45 @@ input moves, it takes 24, which is the floor that the 100 ps clock edges set. Ga
 generator's core clock chain alone gave 37. A wake that leaves only the clock input switching would
 therefore save up to about 40% of the wake's time points. It is not built.
 
+## Where the ramp's time points go
+
+A hand run of the ramp deck at ss_cold with no mismatch (`signoff sim signoff/awasar.toml ramp
+--corner ss_cold --samples 0 --at fclk=2.5e8`, 22 minutes of wall time on a loaded machine) took
+29,409 time points. Counted by phase from the written waveform:
+
+| Phase | Clocks | Time points | Points a clock |
+|---|---|---|---|
+| supply ramp and power-down | 12 | 311 | 25 |
+| synchroniser | 3 | 125 | 42 |
+| bias | 64 | 2,729 | 43 |
+| detect | 8 | 420 | 53 |
+| trim | 330 | 15,546 | 47 |
+| hold | 2 | 93 | 47 |
+| 16 conversions | 163 | 10,184 | 63 |
+
+The trim phase is more than half of the ramp. Each trim clock saved removes about 47 points, or
+0.16% of the ramp, and the same share of the offset, trim and hold decks, which run the same wake.
+
+## Levers tried on the ramp
+
+| Change (hand run of the ramp deck at ss_cold) | Time points | CPU | Outcome |
+|---|---|---|---|
+| none (reltol 1e-3, trap, KLU) | 29,409 | not timed (22 min of wall time on the loaded machine; about 13 min at the 27 ms a point of the next row) | 16 codes, every one floor(x) |
+| reltol 2e-3 | 19,669 | 8.8 min | rejected: only 12 valid codes. ngspice printed "XSPICE time is behind vtime" 115 times, so the co-simulated controller ran ahead of the circuit after rejected steps |
+| method=gear | not finished | over 32 min | stopped, slower than trap |
+| first 600 ns, clock generator's enable-latch set and strobe-enable reset gated so that they no longer switch every clock | 6,850 against 6,394 | 330 s against 279 s | rejected: 7% more points |
+| trim shortened from 330 to 250 clocks (third trim loop before the device that clears da was added, `signoff sim signoff/awasar.toml ramp --corner ss_cold --samples 0 --at fclk=2.5e8`, timed with `/usr/bin/time`) | 25,534 | 15.4 min (924 s, with up to seven other runs on the machine) | taken: 13% fewer points, every code floor(x), wake 1.3445 us; the trim phase now takes 11,656 points |
+
+The clock-generator row shows that the point count in the wake is not set by how many gates switch each
+clock. It follows the clock edges and the slow analog nodes. A wake counter on a divided clock
+would remove the core clock chain's switching in the same way, so it is not expected to help
+more than the 14% measured earlier with the whole core chain gated, and it was not built.
+
+The baseline run also printed "XSPICE time is behind vtime" 17 times, once in each conversion at
+the same phase (about 2.6 ns after each conversion starts), with the co-simulation 40 ps ahead.
+The codes are right, and the ramp's post-processing fails any run that does not give 16 valid
+codes.
+
 ## Where the budget stands
 
 One `.ci/run` on a clean clone of the present circuit took 38 minutes on 8 cores. The runs of its

@@ -45,3 +45,29 @@ The trip point is lower than the preamplifier's own imbalance at zero input, so 
 The latch power at 25 MS/s is about 0.8 of the figure above, because the deck strobes every clock, so it is over its budget. Most of it is the contention between the clocked tail and XM3 and XM4 at the start of each strobe. Halving the tail took it from 150 to 130 uW at tt for 9 ps at ss_cold, and delaying the tail by two gates gave 132 uW and cost 30 ps. The longer cross-coupled pair added 9 uW.
 
 The stretch was met at 0.59 ns at ss_cold with 3 um second-stage inputs, which gave the large offset above.
+
+## Latch on the extracted core
+
+With the comparator drawn, the latch bench on the extracted core (`signoff sim
+signoff/awasar.toml latch --corner tt` and `ss_cold`) misses the rows that the schematic met.
+
+| Figure | tt | ss_cold | Schematic, tt / ss_cold |
+|---|---|---|---|
+| latch_delay_ns at 0.5 mV | 0.846 | 1.207 | 0.569 / 0.781 |
+| trip_mv | -0.155 | -0.155 | 0.060 / 0.075 |
+| wrong_decisions | 5 | 5 | 0 / 0 |
+| done_not_reset | 0 | 3 | 0 / 0 |
+| preamp_tau_ns | 0.202 | 0.260 | 0.103 / 0.114 |
+
+The drawn wiring is the cause. The regenerative nodes qa and qb carry 32 fF each, the
+preamplifier outputs 21.8 fF and the integrating stage's gates sit at the end of long channel
+tracks, against 1 to 3 fF of estimated wire load in the schematic. On the schematic, 5 fF
+added on ga and gb alone already turns decisions at 0.1 to 0.25 mV wrong, because ga and gb
+float in reset at about -0.3 V and must be recharged through the isolation switches when
+the strobe starts.
+
+We tried removing the isolation switches, so that the integrating stage's gates follow outp
+and outn all the time. On the extracted core that made it worse (1.03 ns at tt and 3.0 ns at
+ss_cold, still 5 wrong decisions), so the switches stay. The fix is a compact latch and
+preamplifier placement in the layout, with the latch retimed against the extracted loads. It
+is open, and the rows are listed in `signoff/pending`.

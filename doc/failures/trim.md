@@ -2,12 +2,13 @@
 
 The trim loop pulls down the n-well of the weaker input device until the averaged preamplifier
 outputs balance, and the well is then held on its capacitor. The trim now runs in two phases.
-For the first 500 to 700 ns the averagers are bypassed and a coarse output stage with a few uA
-of pull-down and about 0.2 uA of pull-up moves the well most of the way. The fine phase that
+For the first 190 to 740 ns the averagers are bypassed and a coarse output stage with a few uA
+of pull-down and 0.3 to 1.3 uA of pull-up moves the well most of the way. The fine phase that
 follows has the averagers in the loop and only the fine output stage, with tens of nA at rest,
-and it is the phase that the loop bench measures. These notes give each problem we met on the
-way there, with its cause and the fix, or the state it was left in. Every figure is from the
-schematic.
+and it is the phase that the loop bench measures. Since the third attempt the unselected well
+follows a reference copy of the output stages instead of sitting at vdd (last section). These
+notes give each problem we met on the way there, with its cause and the fix, or the state it
+was left in. Every figure is from the schematic.
 
 ## Over-trim with no offset
 
@@ -164,3 +165,285 @@ bench), so the controller count is 330, for a wake of 1.66 us. With no offset th
 -0.32 to -1.52 mV, worst at 105 C, and the ±1 mV cases follow it. Both are still open. At hot corners the first-stage gain falls and the
 fine phase runs out of time, so the next attempt is more first-stage gain with the fine
 crossover held where it is.
+
+## Third attempt: reference stage on the other well
+
+### What limited the second attempt
+
+We traced both open rows to the output stages at hot corners rather than to the first-stage
+gain alone. At ff 105 C the narrow fine transistor (0.15/24 um) runs in moderate inversion at
+g1 = da (about 150 mV per e-fold of current against about 45 mV in weak inversion), so its
+current only rises about 3.4 times between g1 = da and the highest g1 the first stage can
+reach. With a load of three units that left almost no pull-down. At ff 1.32 V 105 C the 40 mV
+trim sat with g1 near its top and 1.3 to 1.5 mV left, which is a static error and not the fine
+phase running out of time. The first stage's gain is also only about 40 at ff 105 C and falls to
+below 10 once g1 drops 80 mV under da, because the self-cascoded mirror leaves saturation.
+
+Three more terms came from the coarse phase:
+
+- The coarse transistor carried about 12 units at g1 = da at ff 105 C against a coarse load of 8,
+  so the coarse phase ended past the target. With no offset it pulled the well 13 mV down,
+  and the first stage could not take g1 low enough to stop it.
+- The coarse timer runs from the bias current, and the coarse phase lasted 153 ns at ff 1.08 V
+  105 C and 643 ns at ss 1.08 V 0 C. At ff 1.08 V 105 C the coarse phase ended 8 mV short and the
+  fine stage slewed the rest at about 130 nA, which gave the 2.4 to 3 mV miss.
+- The g1 pole lags the coarse phase by 50 to 80 ns at ss_cold, so a stronger coarse stage
+  overshoots. A coarse transistor of twice the width gave -3.5 mV at ss 1.08 V 0 C.
+
+A wider first stage did not help much. A self-cascoded input pair raised the peak gain from
+43 to 52 and did nothing below da (DC sweep of the amplifier alone at ff 1.08 V 105 C). The other
+figures in this subsection come from hand runs of a one-case copy of the trim bench with 330
+trim clocks, on the schematic.
+
+### What changed
+
+The unselected well no longer sits at vdd. It gets its own copy of the fine and coarse output
+stages with their gates at da, the first stage's balance level, and its own loads. With no
+offset both wells then sag by the same amount and the loop settles at g1 = da, so the finite
+gain and the triode load near vdd no longer leave a residual. With an offset the selected well
+is measured against the reference well, which sits 20 to 45 mV below vdd, where the load is out
+of deep triode. The reference sag takes 2 to 4 mV of trim range, and a ±60 mV trim still ends
+within 0.65 mV except at ff 1.08 V 105 C.
+
+| Change | Reason |
+|---|---|
+| XDFP, XDCP, XDFN, XDCN with enables XEDFP, XEDCP, XEDFN, XEDCN | reference copies of the fine and coarse transistors on the unselected well, gates at da |
+| XC23 to XC26 (drive, coarse) | loads of both wells on during the trim and the coarse phase |
+| XC10 is a NOR2 (hold_off), XC11 removed | both wells held at vdd only until the trim starts |
+| fine loads 3 to 1.5 units | a full trim balances near g1 = da at ff 105 C |
+| coarse loads 8 to 24 units | the coarse phase ends short of the target at every corner |
+| first-stage tail 10 to 20 uA | less g1 lag, so less coarse overshoot at ss_cold |
+| coarse timer capacitor 0.6 to 0.8 pF | a coarse phase of about 190 ns at ff 1.08 V 105 C |
+
+### Results
+
+The table gives the residual in mV for each case with 330 trim clocks, from `signoff sim
+signoff/awasar.toml trim --corner tt,ss_cold,ff_hot` on the schematic. The ±60 mV cases are run
+for the forward bias.
+
+| Corner, vdd, temp | 0 | +1 | -1 | +5 | -5 | +40 | -40 | +60 | -60 | forward bias (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.08 V, 0 C | -0.00 | 0.07 | -0.07 | 0.20 | -0.20 | 0.19 | -0.20 | 0.25 | -0.17 | 0.192 |
+| tt, 1.08 V, 105 C | -0.01 | 0.11 | -0.12 | 0.40 | -0.41 | 0.09 | 0.08 | 0.46 | -0.46 | 0.131 |
+| tt, 1.32 V, 0 C | 0.00 | 0.07 | -0.07 | 0.19 | -0.19 | 0.22 | -0.23 | 0.21 | -0.22 | 0.042 |
+| tt, 1.32 V, 105 C | 0.01 | 0.10 | -0.11 | 0.33 | -0.35 | 0.40 | -0.46 | 0.29 | -0.30 | 0.002 |
+| ss_cold, 1.08 V, 0 C | -0.00 | 0.06 | -0.06 | 0.16 | -0.16 | 0.20 | -0.22 | 0.52 | -0.44 | 0.233 |
+| ss_cold, 1.08 V, 105 C | 0.01 | 0.13 | -0.13 | 0.40 | -0.41 | -0.02 | 0.07 | 0.32 | 0.18 | 0.177 |
+| ss_cold, 1.32 V, 0 C | 0.00 | 0.06 | -0.06 | 0.18 | -0.18 | 0.19 | -0.19 | 0.20 | -0.20 | 0.093 |
+| ss_cold, 1.32 V, 105 C | 0.00 | 0.08 | -0.08 | 0.26 | -0.27 | 0.35 | -0.41 | 0.28 | -0.33 | 0.046 |
+| ff_hot, 1.08 V, 0 C | 0.01 | 0.08 | -0.08 | 0.24 | -0.25 | 0.26 | -0.28 | 0.26 | -0.26 | 0.156 |
+| ff_hot, 1.08 V, 105 C | -0.01 | 0.11 | -0.12 | 0.45 | -0.47 | 0.75 | -0.77 | 2.33 | -1.26 | 0.082 |
+| ff_hot, 1.32 V, 0 C | 0.01 | 0.08 | -0.08 | 0.21 | -0.22 | 0.26 | -0.28 | 0.23 | -0.26 | 0.009 |
+| ff_hot, 1.32 V, 105 C | 0.01 | 0.13 | -0.13 | 0.41 | -0.43 | 0.56 | -0.64 | 0.52 | -0.65 | 0.000 |
+The ±40 mV trims end within 0.77 mV at every point (ff 1.08 V 105 C is the worst), and with no
+offset the residual is within 0.01 mV everywhere. The forward bias is at most 0.233 V. In the
+wrong-polarity case the reference stage now takes most of the 5 mV, and 0.75 to 2.10 mV is
+left.
+
+The loop bench gives these margins with the unselected well on its reference stage, from
+`signoff sim signoff/awasar.toml loop --corner X` on the schematic. The 1 mV case now has a
+crossover at every point, because the selected well sits near the reference well instead of
+against vdd.
+
+| Corner, vdd, temp | 1 mV: crossover, margin (deg) | 40 mV: crossover, margin (deg) | DC gain at 40 mV (dB) |
+|---|---|---|---|
+| tt, 1.08 V, 0 C | 331 kHz, 74.4 | 460 kHz, 61.9 | 66.8 |
+| tt, 1.08 V, 105 C | 254 kHz, 81.5 | 371 kHz, 68.4 | 65.5 |
+| tt, 1.32 V, 0 C | 378 kHz, 72.6 | 523 kHz, 59.4 | 69.3 |
+| tt, 1.32 V, 105 C | 316 kHz, 79.6 | 457 kHz, 65.8 | 66.6 |
+| ss_cold, 1.08 V, 0 C | 217 kHz, 76.7 | not found | not found |
+| ss_cold, 1.08 V, 105 C | 182 kHz, 82.2 | 265 kHz, 71.1 | 64.9 |
+| ss_cold, 1.32 V, 0 C | 299 kHz, 71.6 | not found | not found |
+| ss_cold, 1.32 V, 105 C | 237 kHz, 79.7 | 340 kHz, 67.8 | 67.9 |
+| ff_hot, 1.08 V, 0 C | 480 kHz, 74.2 | 659 kHz, 59.6 | 65.6 |
+| ff_hot, 1.08 V, 105 C | 326 kHz, 83.4 | 479 kHz, 68.1 | 63.5 |
+| ff_hot, 1.32 V, 0 C | 534 kHz, 73.3 | 739 kHz, 57.6 | 66.4 |
+| ff_hot, 1.32 V, 105 C | 402 kHz, 81.3 | 591 kHz, 65.2 | 64.6 |
+
+At ss_cold 0 C the operating point for ±40 mV (and +1 mV at 1.32 V) is not found, by gmin
+stepping, source stepping or the transient operating point, so loop_stability is not measured
+there. A DC sweep of the offset from 1 to 40 mV reaches the point (selected well 0.7695 V at
+1.08 V), and with every node set from that solution the same deck gives 303 kHz and 66.5
+degrees at +40 mV (hand run of the loop bench at ss_cold, 1.08 V, 0 C). This is still open.
+We tried larger gmin, rshunt of 1e10 and 1e11, more iterations and many nodeset variants, and
+the result changes with small edits that do not touch the DC solution, so the operating point is
+only just found at the other points too. The bench now starts the unselected well 40 mV below vdd
+and the floating sources of the disabled output transistors at 0.1 V.
+
+The hold bench at ff_hot 105 C (`signoff sim signoff/awasar.toml hold --corner ff_hot --at
+temp=105`) gives 0.63 mV at ready, a drift of 0.54 mV in 10 us (the stretch row allows 1 mV) and
+a largest change of 0.32 mV over the 400 converting clocks, which extrapolates to a window of
+only 620 clocks. The reference well now floats in the hold and droops by 2.4 mV over the
+converting part and 3.9 mV in 10 us (hand run of the same deck with the second well saved),
+while the selected well moves by -0.31 mV. We think that 46 mV below vdd the off loads no longer
+balance the well's junction leakage, but we have not checked it. The controller's window of 1400 clocks is therefore no longer backed by
+the hold bench, and no fix has been tried.
+
+### Trim clocks
+
+With the reference stage the trim ends well inside 330 clocks. The table gives the residual in
+mV with 250 trim clocks, from hand runs of the trim bench's decks at every point with only
+trim_clocks changed, on the schematic.
+
+| Corner, vdd, temp | 0 | +1 | -1 | +5 | -5 | +40 | -40 | +60 | -60 | forward bias (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.08 V, 0 C | -0.01 | 0.05 | -0.05 | 0.13 | -0.13 | 0.07 | -0.08 | 0.32 | -0.30 | 0.191 |
+| tt, 1.08 V, 105 C | -0.02 | 0.12 | -0.12 | 0.44 | -0.45 | -0.53 | 0.83 | 0.61 | -0.35 | 0.130 |
+| tt, 1.32 V, 0 C | 0.01 | 0.07 | -0.07 | 0.19 | -0.19 | 0.18 | -0.17 | 0.04 | -0.03 | 0.043 |
+| tt, 1.32 V, 105 C | 0.03 | 0.12 | -0.13 | 0.33 | -0.35 | 0.42 | -0.48 | -0.11 | 0.28 | 0.005 |
+| ss_cold, 1.08 V, 0 C | -0.00 | 0.04 | -0.04 | 0.09 | -0.09 | 0.20 | -0.24 | 0.38 | -0.46 | 0.234 |
+| ss_cold, 1.08 V, 105 C | 0.01 | 0.15 | -0.15 | 0.45 | -0.46 | -0.42 | 0.53 | 0.22 | 0.73 | 0.177 |
+| ss_cold, 1.32 V, 0 C | 0.00 | 0.05 | -0.05 | 0.12 | -0.12 | 0.01 | -0.01 | 0.10 | -0.13 | 0.094 |
+| ss_cold, 1.32 V, 105 C | 0.01 | 0.06 | -0.06 | 0.18 | -0.19 | 0.47 | -0.55 | 0.25 | -0.24 | 0.045 |
+| ff_hot, 1.08 V, 0 C | -0.00 | 0.06 | -0.06 | 0.20 | -0.21 | 0.18 | -0.19 | 0.20 | -0.21 | 0.158 |
+| ff_hot, 1.08 V, 105 C | -0.05 | 0.08 | -0.08 | 0.43 | -0.45 | 0.72 | -0.70 | 4.49 | -3.01 | 0.071 |
+| ff_hot, 1.32 V, 0 C | 0.01 | 0.07 | -0.08 | 0.20 | -0.21 | 0.27 | -0.29 | 0.22 | -0.23 | 0.011 |
+| ff_hot, 1.32 V, 105 C | 0.01 | 0.13 | -0.13 | 0.41 | -0.43 | 0.30 | -0.27 | 0.37 | -0.43 | 0.000 |
+
+Every trim row still holds at 250 clocks, with the ±40 mV trims within 0.83 mV (tt 1.08 V 105 C) and
+no offset within 0.05 mV. That gives a wake of about 1.34 us. The coarse phase at ss 1.08 V 0 C
+ends about 850 ns into the trim, so we do not expect much below 250 clocks to work without a
+coarse timer that tracks the corners better. The hold bench and the ramp were not rerun at 250.
+
+### Bench cost
+
+The trim bench took 24.7 CPU-minutes for its 12 points (about 2.1 a point) and the hold bench
+5.9 at ff_hot. The loop bench took 12.7 CPU-minutes, most of it in the failed operating points
+at ss_cold 0 C. None of them was made cheaper in this attempt.
+
+## Reference well droop in the hold
+
+### Cause
+
+We put an ammeter on every terminal at holdp and holdn, on the body of every device whose
+drain sits there and on both pair wells, and ran the hold deck at ff 1.32 V 105 C with 250 trim
+clocks and the window cut to 600 clocks (hand run, schematic). Averaged over the 400 converting
+clocks, one device stood out. The reference copy of the fine transistor (XDFN) drew 5.4 nA from
+the reference well, where its twin on the selected well (XDFP) drew 0.4 nA and the selected fine
+transistor (XN2P) 2.9 nA.
+
+The droop comes from the end of the trim, not from leakage. When trim_drive falls, each falling
+enable couples the floating source of its stage down by 0.06 to 0.2 V, and the stage then refills
+that node from its well. On the selected well this is XN2P, whose gate g1 is pulled to vss by
+XG1C, so the refill is over within about 150 ns. The reference copies have their gates on da,
+which nothing drives in the hold. da only decays through the mirror diode, from 0.39 V at the
+hold to 0.27 V 14 ns later and 0.07 V after 150 ns, so XDFN still carried 120 nA just after the
+hold and 13 nA 150 ns later. The reference well lost 1.8 mV in the first 170 ns against 1.1 mV
+on the selected well.
+
+Junction leakage is smaller and close to balanced. Once settled, the two fine stacks carry 0.37
+and 0.38 nA, and the pair's body currents are 0.35 nA (XMP, well at 1.005 V) and 0.57 nA (XMN,
+well at 1.271 V). The reference well still droops by about 0.2 mV/us after the first 0.5 us,
+because 50 mV below vdd the off loads and XHN pull it up much less than the selected well.
+
+### Fix
+
+XDAC (0.3/0.13 um, gate eab) clears da when the amplifier stops, one clock after the hold, so the
+reference copies turn off together with the fine transistor. It is the only change to the cell.
+da is already near vss between wakes, so the trim starts as before. In the same hand run with
+XDAC, XDFN drew 3.4 nA against 2.8 nA for XN2P, and the reference well lost 1.3 mV in the first
+170 ns against 1.1 mV.
+
+The hold bench itself had a fault. Its search pattern repeated every 40.1 ns against a 40 ns
+conversion, so over the 400 converting clocks the input steps slid by one clock and late in the
+window they landed on the strobes. The offset read then rose by up to 0.23 mV and came back
+(same hand run). The pattern now repeats every 40 ns exactly.
+
+### Results
+
+Hold bench at ff 1.32 V 105 C with 250 trim clocks (`signoff sim signoff/awasar.toml hold
+--corner ff_hot --at temp=105`, schematic). The first column is the cell and bench before the two
+changes above.
+
+| Figure | Before | With XDAC |
+|---|---|---|
+| offset at ready (mV) | 0.351 | 0.339 |
+| change over the 400 converting clocks (mV) | 0.234 | 0.143 |
+| change over 10 us (mV) | 0.544 | 0.457 |
+| selected well over 10 us (mV) | -0.276 | -0.126 |
+| window within 0.5 mV (clocks) | 615 | 1393 |
+
+The window is still 7 clocks short of 1400. It is a straight-line extrapolation from the first
+400 clocks, where the reference well droops fastest. Over the whole 10 us (2500 clocks,
+converting only in the first 400) the offset moves by 0.457 mV.
+
+The drift slows after the first few hundred clocks, so the straight line is pessimistic. A hand
+run of the same deck converting for 1400 clocks (window_clocks 1450, a read every 100 clocks)
+gives an offset that rises steadily from 0.339 mV at clock 11 to 0.630 mV at clock 1401, a change
+of 0.291 mV, so the 1400-clock window holds within 0.5 mV while converting.
+
+### Trim at 250 clocks with XDAC
+
+The trim and hold decks now run 250 trim clocks, as the controller will. The table gives the
+residual in mV from `signoff sim signoff/awasar.toml trim --corner X` for tt, ss_cold and ff_hot on
+the schematic. The last column is the +5 mV case with detect fed the opposite sign.
+
+| Corner, vdd, temp | 0 | +1 | -1 | +5 | -5 | +40 | -40 | +60 | -60 | forward bias (V) | +5, wrong sign |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.08 V, 0 C | -0.01 | 0.05 | -0.05 | 0.13 | -0.13 | 0.07 | -0.08 | 0.32 | -0.30 | 0.191 | 0.61 |
+| tt, 1.08 V, 105 C | -0.01 | 0.13 | -0.13 | 0.45 | -0.45 | -0.53 | 0.82 | 0.62 | -0.35 | 0.130 | 1.00 |
+| tt, 1.32 V, 0 C | 0.01 | 0.07 | -0.07 | 0.19 | -0.19 | 0.17 | -0.17 | 0.03 | -0.03 | 0.043 | 0.59 |
+| tt, 1.32 V, 105 C | 0.03 | 0.12 | -0.12 | 0.34 | -0.34 | 0.42 | -0.47 | -0.11 | 0.27 | 0.005 | 0.80 |
+| ss_cold, 1.08 V, 0 C | -0.00 | 0.04 | -0.04 | 0.09 | -0.09 | 0.21 | -0.24 | 0.38 | -0.46 | 0.234 | 2.12 |
+| ss_cold, 1.08 V, 105 C | 0.02 | 0.15 | -0.15 | 0.45 | -0.46 | -0.42 | 0.52 | 0.23 | 0.73 | 0.177 | 1.31 |
+| ss_cold, 1.32 V, 0 C | 0.00 | 0.05 | -0.05 | 0.12 | -0.12 | 0.01 | -0.01 | 0.10 | -0.13 | 0.094 | 1.57 |
+| ss_cold, 1.32 V, 105 C | 0.01 | 0.06 | -0.06 | 0.19 | -0.19 | 0.48 | -0.54 | 0.25 | -0.24 | 0.045 | 0.86 |
+| ff_hot, 1.08 V, 0 C | -0.01 | 0.06 | -0.06 | 0.20 | -0.20 | 0.18 | -0.19 | 0.20 | -0.20 | 0.158 | 0.70 |
+| ff_hot, 1.08 V, 105 C | -0.05 | 0.08 | -0.08 | 0.44 | -0.44 | 0.73 | -0.69 | 4.56 | -2.94 | 0.071 | 1.21 |
+| ff_hot, 1.32 V, 0 C | 0.00 | 0.07 | -0.07 | 0.20 | -0.20 | 0.27 | -0.28 | 0.22 | -0.22 | 0.011 | 0.65 |
+| ff_hot, 1.32 V, 105 C | -0.00 | 0.12 | -0.12 | 0.41 | -0.41 | 0.30 | -0.25 | 0.37 | -0.40 | 0.000 | 1.04 |
+
+The ±40 mV trims end within 0.82 mV (tt 1.08 V 105 C). With no offset the residual is within
+0.03 mV except at ff 1.08 V 105 C, where it is -0.052 mV. The same deck without XDAC gives
+-0.051 mV there (hand run of that point), so this point was already at the limit and XDAC adds
+about 2 uV.
+
+## Pinned operating point of the loop bench
+
+The loop bench no longer asks ngspice for the closed loop's operating point from scratch. A pin
+(a source from vdd, 1 ohm and 1e12 H) holds the selected hold node, and the control block sweeps
+the pin's drop below vdd from 0 to 0.6 V in 0.5 mV steps. Every point of that sweep is an
+open-loop solution that continues from the one before, and the drop at which the pin carries no
+current is the closed loop's own operating point. Each ac analysis then follows a reset and a
+second sweep from vdd that ends on that drop. At 100 Hz the inductor is 6e14 ohm, above
+rshunt, so the pin does not load the loop. At ss_cold, 1.08 V, 0 C and +40 mV the pinned bench
+gives 303.0 kHz and 66.46 degrees against 303 kHz and 66.5 degrees with every node set from the
+swept solution, and the pin carries less than 0.05 nA at every measured case.
+
+What we found on the way:
+
+- ngspice starts each operating point from the solution the analysis before it left behind,
+  with its junctions initialised again. An op right after a dc sweep ending on the same point
+  usually converges, but after an ac analysis the small-signal solution is left there, and the
+  second ac of the Tian pair failed. Hence the reset and the second sweep before each ac.
+- A nodeset on the pinned well fights the pin and made the first point fail.
+- The approach sweep once ended 0.17 mV short of the drop, because the step is rounded when it
+  is passed on as a string, and the op from there failed at tt, 1.08 V, 0 C. The sweep now
+  stops half a step past the drop.
+- The first point at -40 mV, ss_cold, 1.08 V, 0 C failed with the default solver and passed
+  with KLU, so the bench uses KLU.
+
+This is still open. The table gives crossover and margin from `signoff sim signoff/awasar.toml
+loop --corner tt,ss_cold,ff_hot -j 2` on the schematic (5.6 CPU-minutes for the 12 points).
+Three points still lose a case to a failed operating point: the first point of a sweep after a
+reset, or an ac operating point, falls through to the transient operating point, which fails.
+
+| Corner, vdd, temp | +1 mV | +40 mV | -1 mV | -40 mV |
+|---|---|---|---|---|
+| tt, 1.08 V, 0 C | 331 kHz, 74.4 | 460 kHz, 61.9 | failed | not run |
+| tt, 1.08 V, 105 C | 254 kHz, 81.5 | 368 kHz, 68.9 | 254 kHz, 81.5 | 371 kHz, 68.4 |
+| tt, 1.32 V, 0 C | 378 kHz, 72.6 | 523 kHz, 59.4 | 378 kHz, 72.6 | 515 kHz, 59.8 |
+| tt, 1.32 V, 105 C | 316 kHz, 79.6 | 457 kHz, 65.8 | 315 kHz, 79.6 | 447 kHz, 66.2 |
+| ss_cold, 1.08 V, 0 C | 217 kHz, 76.7 | 303 kHz, 66.5 | failed | not run |
+| ss_cold, 1.08 V, 105 C | 182 kHz, 82.3 | 263 kHz, 71.6 | 182 kHz, 82.2 | 265 kHz, 71.1 |
+| ss_cold, 1.32 V, 0 C | failed | not run | not run | not run |
+| ss_cold, 1.32 V, 105 C | 237 kHz, 79.7 | 340 kHz, 67.8 | 237 kHz, 79.7 | 335 kHz, 68.2 |
+| ff_hot, 1.08 V, 0 C | 480 kHz, 74.2 | 662 kHz, 59.6 | 480 kHz, 74.2 | 659 kHz, 59.6 |
+| ff_hot, 1.08 V, 105 C | 326 kHz, 83.5 | 470 kHz, 69.1 | 326 kHz, 83.4 | 479 kHz, 68.1 |
+| ff_hot, 1.32 V, 0 C | 534 kHz, 73.3 | 739 kHz, 57.6 | 534 kHz, 73.3 | 727 kHz, 58.1 |
+| ff_hot, 1.32 V, 105 C | 402 kHz, 81.3 | 591 kHz, 65.2 | 402 kHz, 81.3 | 575 kHz, 65.7 |
+
+The worst margin that was measured is 57.6 degrees (ff_hot, 1.32 V, 0 C, +40 mV). We also tried
+a retry from the other end of the pin sweep, but it was not working in time and is not in the
+bench. The next step is to make the first point of each sweep independent of ngspice's start,
+for example with every node of the swept solution given as a nodeset.

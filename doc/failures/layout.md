@@ -1,0 +1,97 @@
+# Comparator layout failures
+
+The comparator core is drawn by `layout/comparator.tcl` from the kit's Magic generators. The
+script reads the device list straight from the schematic, places the devices in pairs of rows
+around shared Metal3 channels, and joins channels through Metal5 columns. `make layout` writes
+`build/comparator.gds`, and `signoff run signoff/comparator.toml` judges it. These notes give
+each problem we met on the way, with its cause and the fix or the state it was left in.
+
+## Guard rings too close to the gates
+
+With the generator's default ring, pSD ended 0.22 um past the ends of every PMOS gate, and the
+NMOS rings' pSD came within 0.22 um of the NMOS gates (pSD.i and pSD.j want 0.3 um, 107 and
+105 errors). Every MOS cell is now drawn with `set_y_to_guard 0.6`, which moves the top and
+bottom of the ring out by 0.38 um.
+
+## Narrow fingers
+
+On fingers under 1 um the generator's gate pad sits 0.16 um from the stripe pads on Metal1,
+and its via1 and Metal2 are as crowded (M1.b, M2.b, V1.b, several hundred errors on the
+0.3 um logic NMOS alone). These cells are drawn with `gate_to_polycont 0.4`. The pads that
+are left were still under the minimum area (M1.d, M2.d), so the script grows each narrow
+stripe's Metal1 downwards and each gate pad's Metal2 upwards.
+
+Neighbouring gate pads of a multi-finger device are only 0.08 um apart on Metal1. They are
+bridged, since they are one net.
+
+## Resistors
+
+Magic draws rhigh without nSD and EXTBlock, and the kit's deck wants pSD and nSD identical
+over the body (Rhi.b). With the generator's guard ring, pSD also covers the ring, so no nSD
+could match it. The resistors are drawn without a ring, and `layout/rhigh_layers.py` copies
+each resistor cell's pSD onto nSD and EXTBlock. Their bodies sit on the substrate, which the
+NMOS rings tie to vss. An extra via1 that the script first put on the resistor contacts
+overlapped the generator's own via1 and made a via 0.23 um long (V1.a).
+
+## Input pair dummies
+
+The first dummies were the outer fingers of a four-finger device, sharing diffusion with the
+real fingers. With every stripe wired alternately, each dummy ran from tail to the drain,
+and LVS counted two extra devices. Wired as gate, source and drain on tail, they matched,
+but the loop bench then failed its operating point at ss 1.32 V 0 C with 40 mV of trim,
+because Magic lumps the whole tail diffusion onto one dummy in the other well. The dummies
+are now separate single-finger devices inside each half's ring, with gate, source and drain
+tied to the ring on Metal1, so LVS drops them and they carry only their own well's
+diffusion.
+
+## Wire load of the first floorplan
+
+The first cut ran every channel track to a spine of Metal4 trunks at the right edge, about
+225 um away. It passed DRC and LVS, but the extracted loop had only 24.9 degrees of phase
+margin (ff 1.32 V 0 C), and outp carried 244 fF of wiring against 3 fF in the schematic.
+Columns now sit next to their pins, and only the capacitor nets and vss keep fixed columns
+beside the capacitors. With that, outp came down to 31 fF and the loop met its row with
+50.0 degrees at the same point (`signoff run signoff/comparator.toml`, extracted).
+
+The loop still loses about 10 degrees to the wiring. The core gave 47.8 degrees at ff 1.32 V
+0 C on the extracted netlist, against 57.6 degrees on the schematic at the same point (`signoff sim signoff/comparator.toml loop --corner ff_hot --schematic`). Most
+of it is on da (185 fF of wiring besides the gates of its ten 24 um devices) and g1 (76 fF).
+A vss shield in the output stages' channel took da's coupling to holdp from 13 fF to 1.3 fF
+and gained 0.5 degree. Shielding the error amplifier's channel as well made the
+operating point at ss 1.32 V 0 C fail, so it was left out.
+
+## Latch offset from the wiring
+
+On the extracted core the latch bench (`signoff sim` of awasar's latch bench at tt with the
+comparator's layout key, in a copy of the configuration) first decided 1 for every input up
+to 4 mV. The floating isolation nodes ga and gb were coupled to clear and set unequally
+(1.19 fF against 0.01 fF), so each decision left its sign on the next one. Three changes
+brought the latch to within about 0.3 mV: every row is centred on one axis with its right
+half mirrored, tracks and columns of mirrored nets are assigned as pairs, and the latch and
+preamplifier channels have a vss track between every two signal tracks. The mirrored pairs
+now agree within 0.2 fF (qa 32.2 and qb 32.1 fF, outp and outn 21.8 fF each).
+
+This is still open, and most of what is left is the circuit's, not the layout's. In a hand
+run of the latch bench's deck at tt on the extracted netlist, every decision at 0.3 mV or more
+is right, but 0.15 and 0.25 mV of one sign still decide wrong (the bench gives latch_decisions
+5 and a trip point beyond -0.155 mV). The same deck on the schematic, with nothing added but
+5 fF from ga to vss and 5 fF from gb to vss, gets +0.25 and +0.1 mV wrong as well. ga and gb
+float while the isolation switches are open, swing to about -0.3 V in reset, and share that
+charge with outp and outn at the next strobe, so any real wire on them turns into memory of
+the last decision. The extracted core has 5.0 fF on each. Symmetric loads of the extracted
+size on the other latch nets (da, db, qa, qb, set, clear, clocks) leave every decision right.
+The latch needs ga and gb set to a known level in reset, or its isolation rearranged, before
+its decision rows can hold on the drawn core.
+
+## Operating points of the loop bench
+
+The loop bench's operating point is fragile at 1.32 V and 0 C. With the loop bench that pins
+the selected hold node through an inductor, the extracted core gives a margin in all 48 cases
+(48.1 degrees at the least, at ff 1.32 V 0 C), but at tt 1.32 V 0 C and ss 1.32 V 0 C three
+of the operating points are found only by ngspice's transient fallback. The schematic needs
+no fallback at tt 1.32 V 0 C and fails outright at ss 1.32 V 0 C. Adding itl1, gminsteps and
+srcsteps to the options made the tt case fail earlier, so they were not kept. This is open.
+
+The layout takes its devices from the schematic at every build, so a new trim netlist needs
+no change to the script unless a new device should sit somewhere other than the rows that
+take the devices no row names.
