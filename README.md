@@ -24,34 +24,38 @@ SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-Every figure is on the schematic (no layout is drawn yet) and comes from the run named beside it.
-`sim` is `signoff sim signoff/awasar.toml BENCH --corner CORNER`; "CI" is the `signoff run` of one
-`.ci/run` on a clean clone of this circuit. The model does not exist yet. Open rows are listed, with
-their reasons, in `signoff/pending`.
+The comparator is drawn (`make layout`) and every awasar row simulates it as extracted from its
+layout, with the other blocks as schematics. "CI" is the `signoff run` of one `.ci/run` on a clean
+clone of commit 4946e2b; `sim` is `signoff sim signoff/awasar.toml BENCH --corner CORNER`. The model
+does not exist yet. Open rows are listed, with their reasons, in `signoff/pending`.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| ramp_typical, worst code error at tt | 1.5 LSB | 0.25 LSB, met (every code floor(x)) | sim ramp, tt |
-| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 and 0.25 (tt), 0.25 and 0.25 (ss_cold), 0.75 and 0.25 LSB (ff_hot), met | CI |
-| wake_time, release to first valid code | 2 us | 1.6643 to 1.6645 us over every sample, met | CI |
-| active_power_analog at tt, 25 MS/s | 1.2 mW | 0.524 mW, met | sim ramp, tt |
-| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.188 uA, met | CI |
-| offset_trimmed, sigma of 30 samples | 4 mV | 2.05 (tt), 2.02 (ss_cold), 2.65 mV (ff_hot), met | sim offset |
-| offset_trimmed_mean (own row), mean of 30 samples | ±0.5 mV | −0.37 (tt), −0.07 (ss_cold), −0.24 mV (ff_hot), met | sim offset |
-| offset_untrimmed, sigma (printed) | | 5.14 (tt), 3.93 (ss_cold), 7.44 mV (ff_hot) | sim offset |
-| forward_bias | 0.4 V | 0.223 V at worst (ss_cold, 1.08 V, 0 C), met | CI |
-| loop_stability | 45 deg | 47.2 deg at worst (ff_hot, 1.32 V, 0 C, 40 mV of trim), met | CI |
-| bias_startup | 400 ns | 166.7 ns at worst (ss_cold, 1.08 V, 105 C), met | CI |
-| latch_speed (own), strobe to done at 0.5 mV | 0.8 ns | 0.569 (tt), 0.781 (ss_cold), 0.497 ns (ff_hot), met | sim latch, and CI |
-| latch_trip (own), trip point without mismatch | ±0.1 mV | 0.060 (tt), 0.075 (ss_cold), 0.025 mV (ff_hot), met | sim latch |
-| late_decision (own row), bit cells with done withheld | 0 | 0 at every corner, met | sim bitcells |
-| logic_reset, unknown outputs after reset in Icarus | 0 | 0, met | sim logic |
-| ready_window (own row), clocks from ready rising to ready falling | 1400 | 1400, met | sim logic |
-| codes_after_window (own row), valid codes after the window | 0 | 0, met | sim logic |
-| trim_drift at 105 C (stretch) | 1 mV | 0.34 mV at worst (ff_hot), met | CI |
-| ramp_40msps (stretch) | 1.5 LSB | 0.75 LSB at worst (ss_cold), met | CI |
-| model_sndr, model_agreement | | not built | |
-| logic_bench, flow rows, active_power_logic | | not built | |
+| Row | Limit | Result | View | Run |
+|---|---|---|---|---|
+| ramp_typical, worst code error at tt | 1.5 LSB | 1.25 LSB, met | extracted | CI |
+| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 to 1.25 LSB over the six runs, met | extracted | CI |
+| wake_time, release to first valid code | 2 us | 1.3443 to 1.3446 us, met | extracted | CI |
+| active_power_analog at tt, 25 MS/s | 1.2 mW | 0.587 mW, met | extracted | CI |
+| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.204 uA, met | extracted | CI |
+| offset_trimmed, sigma of 30 samples | 4 mV | not measured: 23 of 90 runs left comp undecided in the search (2.06 mV at tt and 2.38 mV at ff_hot over the runs that resolved) | extracted | CI and sim offset |
+| offset_trimmed_mean (own row) | ±0.5 mV | not measured; -4.18 mV at tt and -3.23 mV at ff_hot over the runs that resolved | extracted | sim offset |
+| forward_bias | 0.4 V | 0.238 V at worst, met | extracted | CI |
+| loop_stability | 45 deg | 48.1 deg at worst (ff_hot, 1.32 V, 0 C), met | extracted | CI, and CI of `signoff/comparator.toml` |
+| trim_residual (own row), ±40 mV at the hold instant | 1 mV | 2.13 mV at worst, 4 of 12 points over (0.82 mV on the schematic) | extracted | CI |
+| bias_startup | 400 ns | 166.7 ns at worst, met | schematic | CI |
+| latch_speed (own row), 0.5 mV | 0.8 ns | 0.71 to 1.21 ns, missed at tt and ss_cold (0.78 ns at worst on the schematic) | extracted | CI |
+| latch_decisions, latch_trip, latch_reset, preamp_settling (own rows) | | missed on the extracted core, see `signoff/pending` | extracted | CI |
+| late_decision (own row) | 0 | 0, met | schematic | CI |
+| logic_reset, ready_window, codes_after_window | | 0, 1400 and 0, met | RTL | CI |
+| comparator DRC and LVS | | no violation, 220 devices and 17 ports match | drawn | CI of `signoff/comparator.toml` |
+| lu_b, wide_metal_spacing (own rows, `tools/layout_rules.py`) | 0 | 0 and 0, met | drawn | CI of `signoff/comparator.toml` |
+| trim_drift at 105 C (stretch) | 1 mV | 0.378 mV at worst, met | extracted | CI |
+| ramp_40msps (stretch) | 1.5 LSB | 0.75 LSB at tt and ff_hot, 255 LSB at ss_cold | extracted | CI |
+| model_sndr, model_agreement | | not built | | |
+| logic_bench, flow rows, active_power_logic | | not built | | |
+
+That CI run ended `SIGNOFF FAIL` for awasar, because the planted polarity fault made the loop bench
+stop with an error rather than print a failing margin, which signoff does not count as a catch. The
+fault is now listed in `signoff/pending`. `signoff/comparator.toml` ended `SIGNOFF PASS`.
 
 The step deck (`benches/step.sp`), which has no row, converts x = 128.25 at full speed and with a
 64 ns clock and reads the DAC and the latch at each strobe. At ss_cold (sim step) both runs gave
@@ -64,7 +68,8 @@ runs each block's shortest bench at the crossings of the ranges into `doc/crossi
 The project needs the sign-off command `signoff`, which judges every row of the specification. Only a
 run whose last line is SIGNOFF PASS is signed off. Until then its last line is SIGNOFF OPEN, and
 `signoff/pending` lists what is still open. It also needs ngspice 45 with d_cosim, Verilator, Yosys
-with read_slang, Icarus Verilog, Python 3 with pytest, and the IHP SG13G2 PDK in `$PDK_ROOT`.
+with read_slang, Icarus Verilog, Magic, netgen, Python 3 with pytest and the klayout module, and the
+IHP SG13G2 PDK in `$PDK_ROOT`.
 
 ## Commands
 
@@ -87,7 +92,8 @@ runs the tests and prints the open items.
 | `cells/` | one subcircuit a file: `comparator` (with its preamplifier, latch and trim loop), `cdac` (with its generated unit-capacitor array), `bias`, `clkgen`, and `adc`, the top level |
 | `rtl/` | the controller and its co-simulation wrapper |
 | `benches/` | ngspice decks, one for each transistor row |
-| `tools/` | the ramp's measurement script, the converter of the controller's gate netlist to SPICE, the generator of the DAC array and the crossings runner |
+| `layout/` | the Magic script that draws the comparator core, and the GDS post-processing |
+| `tools/` | the layout rule script (LU.b and wide-metal spacing), the ramp's measurement script, the converter of the controller's gate netlist to SPICE, the generator of the DAC array and the crossings runner |
 | `signoff/` | the configuration, the copied limits and the pending list |
 | `tests/` | tests of the scripts, the Icarus reset bench and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, review table and notes on design failures |

@@ -94,10 +94,10 @@ codes.
 
 ## Where the budget stands
 
-One `.ci/run` on a clean clone of the present circuit took 38 minutes on 8 cores. The runs of its
-`signoff run`, read off their folders as above, add up to about 245 minutes: 136 for the ten
-ramps (12.7 to 18.3 minutes each), 54 for the 90 offset samples, 27 for the trim, 17 for the hold
-and 11 for the rest, with about 2 more for the planted faults. That is over the 200 CPU-minute
-bound, and a 2-core machine would need about two hours. The ramp is still the largest cost, and
-the 330-clock trim that the loop needs at ss_cold makes the wake 71% of its clocks. This is open
-and listed as `cpu_budget` in `signoff/pending`.
+One `.ci/run` on a clean clone of 4946e2b (comparator extracted, 250 trim clocks) took 39 minutes on
+8 cores and 268 CPU-minutes (16,087 s of user time by `/usr/bin/time` around `.ci/run`), over the
+200 CPU-minute bound. The earlier CI of the schematic with 330 trim clocks added up to about 245
+minutes read off its run folders. The shorter trim cut the ramp's time points by 13%, but the
+run as a whole rose. How much of that comes from the extracted comparator, the third trim loop's
+extra devices and the 400 MHz ramp at ss_cold, which no longer resolves, was not measured. A 2-core machine would need over two hours. This is open and
+listed as `cpu_budget` in `signoff/pending`.
