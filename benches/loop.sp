@@ -153,24 +153,43 @@ while n <= 4
   let ix = {$first}.ix
   let loop_gain = -1/(1-1/(2*(ix*vy-vx*iy)+vx+iy))
   let magnitude = mag(loop_gain)
-  let phase = 180*ph(loop_gain)/pi
   let dc_loop_gain_db = db(magnitude[0])
-  print dc_loop_gain_db
 
-  * A case with no crossover stops the run, so that no case is skipped without notice.
+  * The phase is unwrapped from the first point, where a loop of the right sign sits near 0 and
+  * one with positive feedback near 180 degrees. The latter starts from -180, so that its margin
+  * comes out negative however its phase turns.
+  let phase_zero = 180*ph(loop_gain[0])/pi
+  let phase_start = phase_zero
+  if real(loop_gain[0]) < 0
+    if phase_zero > 0
+      let phase_start = phase_zero - 360
+    end
+  end
+  let phase = 180*cph(loop_gain)/pi - phase_zero + phase_start
+
+  * finite-gain share of the trim residual
+  * The loop leaves offset/(1 + T), read at 100 Hz, which is below the first pole at every
+  * corner. The specification gives this share 0.5 mV of the 1 mV that a trim may leave.
+  let gain_residual_mv = 1000*abs($offset_now)/mag(1 + loop_gain[0])
+  print dc_loop_gain_db gain_residual_mv
+
+  * A loop whose gain stays below 1 has no crossover and so no phase margin. The case then
+  * prints no margin and says so. Its gain residual is then at least half the offset, which
+  * fails the residual row unless T is exactly +1. A gain above 1 that never falls to 1 below
+  * 1 GHz stops the run.
   if magnitude[0] <= 1
-    echo "error: loop gain below 1 at every frequency, no crossover"
-    quit 1
+    echo "note: loop gain below 1 at every frequency, no crossover and no phase margin"
+  else
+    let crossover_hz = -1
+    meas ac crossover_hz when magnitude=1 fall=1
+    if crossover_hz < 0
+      echo "error: no crossover found"
+      quit 1
+    end
+    meas ac phase_cross find phase when magnitude=1 fall=1
+    let phase_margin_deg = 180 + phase_cross
+    print crossover_hz phase_margin_deg
   end
-  let crossover_hz = -1
-  meas ac crossover_hz when magnitude=1 fall=1
-  if crossover_hz < 0
-    echo "error: no crossover found"
-    quit 1
-  end
-  meas ac phase_cross find phase when magnitude=1 fall=1
-  let phase_margin_deg = 180 + phase_cross
-  print crossover_hz phase_margin_deg
   let n = n + 1
 end
 .endc

@@ -1,0 +1,66 @@
+* Linear stand-in for the comparator in the loop deck, with a known loop gain
+* Each well's loop is error = offset - sense*(vdd - well), then an amplifier of DC gain gain
+* with poles pole1 and pole2 (Hz) that pulls the selected hold node down. The loop gain at DC is
+* gain*sense. The deck probes and nodesets nodes inside the comparator, so the stand-in keeps
+* their names as internal nodes.
+
+.subckt cparasitic a b c=1f
+C1 a b {c}
+.ends
+
+.subckt bias vdd vss pd vbp vbn
+Rp vbp vss 1meg
+Rn vbn vss 1meg
+.ends
+
+.subckt stub_latch
+R1 comp_n 0 1meg
+R2 dummy 0 1meg
+R3 dummy_n 0 1meg
+.ends
+
+.subckt stub_trim vdd inp inn pol wellp welln holdp holdn gain=100 sense=1 pole1=1e3 pole2=1e6
+R1 sp 0 1meg
+R2 sn 0 1meg
+R3 scp 0 1meg
+R4 scn 0 1meg
+R5 dfp 0 1meg
+R6 dfn 0 1meg
+R7 dcp 0 1meg
+R8 dcn 0 1meg
+R9 da 0 1meg
+R10 g1 0 1meg
+R11 vbp2 0 1meg
+R12 avp 0 1meg
+R13 avn 0 1meg
+
+* error of the selected well
+Bselect select 0 v={v(pol)/v(vdd)}
+Ra ea_b 0 1meg
+Eerror ea_a ea_b value={v(select)*(v(inp) - v(inn) - sense*(v(vdd) - v(wellp)))
++ + (1 - v(select))*(v(inn) - v(inp) - sense*(v(vdd) - v(welln)))}
+
+* two poles
+Epole ep1 0 value={gain*(v(ea_a) - v(ea_b))}
+Rpole ep1 ep2 1k
+Cpole ep2 0 {1/(2*3.14159265358979*1k*pole1)}
+Ebuffer ep3 0 ep2 0 1
+Rpole2 ep3 ep4 1k
+Cpole2 ep4 0 {1/(2*3.14159265358979*1k*pole2)}
+
+* output current into the selected hold node
+Bout_p holdp vdd i={1m*v(select)*v(ep4)}
+Bout_n holdn vdd i={1m*(1 - v(select))*v(ep4)}
+Rhold_p vdd holdp 1k
+Rhold_n vdd holdn 1k
+.ends
+
+.subckt comparator vdd vss inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done wellp welln holdp holdn
++ gain=100 sense=1 pole1=1e3 pole2=1e6
+Xlat stub_latch
+Xtrm vdd inp inn pol wellp welln holdp holdn stub_trim gain={gain} sense={sense} pole1={pole1} pole2={pole2}
+Rout outp 0 1meg
+Rouf outn 0 1meg
+Rcomp comp 0 1meg
+Rdone done 0 1meg
+.ends

@@ -54,8 +54,11 @@ does not exist yet. Open rows are listed, with their reasons, in `signoff/pendin
 | logic_bench, flow rows, active_power_logic | | not built | | |
 
 That CI run ended `SIGNOFF FAIL` for awasar, because the planted polarity fault made the loop bench
-stop with an error rather than print a failing margin, which signoff does not count as a catch. The
-fault is now listed in `signoff/pending`. `signoff/comparator.toml` ended `SIGNOFF PASS`.
+stop with an error rather than print a failing figure, which signoff does not count as a catch. The
+loop bench now prints the finite-gain share of the trim residual, offset/(1 + T), in every case, and
+the fault is judged on that row (trim_gain_residual, at most 0.5 mV). With the fault planted, `signoff
+sim` of the loop bench at tt gave 1.0 to 40.1 mV, and 0.027 to 0.106 mV without it (extracted).
+`signoff/comparator.toml` ended `SIGNOFF PASS`.
 
 The step deck (`benches/step.sp`), which has no row, converts x = 128.25 at full speed and with a
 64 ns clock and reads the DAC and the latch at each strobe. At ss_cold (sim step) both runs gave
