@@ -75,6 +75,10 @@ Xdut vdd 0 inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done wellp wel
 XLC comp 0 cparasitic c=12f
 XLD done 0 cparasitic c=12f
 
+* Trapezoidal gives the same figures as gear in 83% of the CPU. At reltol 1e-3 the extrapolated
+* window moved by 23 clocks, so the header's 1e-4 stays.
+.option method=trap
+
 .control
 set num_threads=1
 save v(wellp) v(xdut.outp) v(xdut.outn)

@@ -3,15 +3,17 @@
 .include ../cells/comparator.sp
 
 * The deck plays the controller. It finds the untrimmed trip point by a successive-approximation
-* search early in a long detect step, holds the inputs equal for the last 16 detect clocks, takes
-* pol from the last seven of them, then trims, holds and searches again after ready.
+* search early in a long detect step, holds the inputs equal for the last 8 detect clocks, as the
+* controller's detect step does, takes pol from the last seven of them, then trims, holds and
+* searches again after ready. Ten steps end within 24 uV, and every strobe costs about a
+* hundred time points.
 .param tclk=4n
 .param trelease=50n
 * the wake counts repeat the controller's parameters, with a longer detect step
 .param bias_clocks=64 trim_clocks=250
-.param search_clocks=16
+.param search_clocks=10
 .param tdetect={trelease + (2 + bias_clocks)*tclk}
-.param detect_clocks={search_clocks + 16}
+.param detect_clocks={search_clocks + 8}
 .param tdecide={tdetect + detect_clocks*tclk}
 .param thold={tdecide + trim_clocks*tclk}
 .param tready={thold + 2*tclk}
@@ -62,8 +64,9 @@ Xcomparator vdd 0 inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done we
 Xload_comp comp 0 cparasitic c=25f $ eight bit-cell gates and wire
 Xload_done done 0 cparasitic c=25f $ eight bit-cell gates and wire
 
-* reltol 1e-3 moved the trimmed trip point of one ff_hot sample from +5.16 to -2.58 mV and
-* stopped four of 30 ff_hot runs in the latch, so the searches need 1e-4 (1e-5 agrees within 0.05 mV)
+* At reltol 1e-3 the trip points of ten ff_hot samples on the extracted core moved by up to 1.7 mV
+* (untrimmed) and 1.3 mV (trimmed) against 1e-4, while 1e-5 agreed with 1e-4 within 0.04 mV in
+* the two samples that moved most, so the searches keep 1e-4
 .option reltol=1e-4 method=trap
 .tran 1n {tstop}
 .save v(vdd) v(strobe) v(comp) v(pol) v(wellp) v(welln)
@@ -89,7 +92,7 @@ repeat 2
   else
     resume
   end
-  repeat 16
+  repeat 10
     alter vsearch dc = $&guess
     let t_read = search_start + (k + 1)*tclk
     stop when time = $&t_read

@@ -70,7 +70,8 @@ A hand run of the ramp deck at ss_cold with no mismatch (`signoff sim signoff/aw
 | 16 conversions | 163 | 10,184 | 63 |
 
 The trim phase is more than half of the ramp. Each trim clock saved removes about 47 points, or
-0.16% of the ramp, and the same share of the offset, trim and hold decks, which run the same wake.
+0.16% of the ramp. The offset, trim and hold decks hold the comparator alone, and there a trim
+clock costs only about 4.5 points (see below).
 
 ## Levers tried on the ramp
 
@@ -91,6 +92,48 @@ The baseline run also printed "XSPICE time is behind vtime" 17 times, once in ea
 the same phase (about 2.6 ns after each conversion starts), with the co-simulation 40 ps ahead.
 The codes are right, and the ramp's post-processing fails any run that does not give 16 valid
 codes.
+
+## What a time point costs
+
+A hand run of the first 300 ns of the ramp deck at ss_cold (mismatch sample 1 of the CI run, with
+`rusage all`) took 3,009 time points, 229 of them rejected, and 12,817 Newton iterations, about
+4.3 a point. Loading the matrix took 51.5 of the 57 s, and a `perf` profile of the offset deck put
+77% of all CPU in the PSP model's evaluation and its maths library. The cost of a run is therefore
+the number of Newton iterations times the number of transistors, and a lever that saves time points
+but adds iterations does not help.
+
+| Change (first 300 or 500 ns of the ramp deck at ss_cold, hand runs) | Time points | CPU | Outcome |
+|---|---|---|---|
+| none | 4,892 (500 ns) | 101 s | |
+| controller replaced by constant sources | 4,809 | 94 s | the co-simulation costs about 6% |
+| clock from a smooth source with no breakpoints (tanh of a sine, 80 ps edges) | 2,057 | 129 s | rejected: fewer points but more iterations |
+| abstol 1e-10, with and without vntol 1e-5 (300 ns) | 3,005 and 2,991 | 67 s and 67 s against 59 s | rejected: the same iterations |
+| chgtol 1e-13 (300 ns) | 1,917 | 52 s against 59 s | rejected: the whole ramp at tt stopped with "timestep too small" at 1.657 us, in the conversions |
+
+Within a clock of the wake, a third of the points fall in the 0.3 ns after each clock edge and
+another third at 100 ps spacing over the 0.7 ns after it, while the clock generator's chain (the
+enable latch, the core clock's four stages and the strobe-enable latch) switches. With pd high,
+where only the clock input moves, a clock takes 24 points.
+
+## The comparator decks
+
+The offset, trim and hold decks hold the comparator and bias alone and play the controller, so
+their wake is cheap. In the offset deck at tt (sample 1 of the CI run, 7,471 points, 40.5 s), the
+250 trim clocks took 1,135 points and the 48 strobes of the two searches and the vote 5,813: a
+strobe costs about a hundred points at reltol 1e-4.
+
+| Change | CPU | Figures |
+|---|---|---|
+| trim deck, trap instead of gear at reltol 1e-4 (ten cases at ss 1.08 V 105 C, extracted) | 129 s against 150 s | every residual within 0.001 mV |
+| trim deck, trap at reltol 1e-3 | 80 s | every residual within 0.04 mV; taken |
+| hold deck, trap instead of gear at reltol 1e-4 (ff 1.32 V 105 C, extracted) | 335 s against 406 s | drift 0.3775 against 0.3776 mV, window 1396 against 1397 clocks; taken |
+| hold deck, trap at reltol 1e-3 | 197 s | drift 0.384 mV, but the extrapolated window moved to 1419 clocks; rejected |
+| offset deck, searches of 12 steps instead of 16 and a vote step of 8 clocks instead of 16 (tt, two samples) | about 20% less | -8.26 and 0.74 mV untrimmed, -3.68 and -0.74 mV trimmed, against -8.25, 0.74, -3.69 and -0.75 mV; taken |
+| offset deck, searches of 10 steps (ff_hot, ten samples, reltol 1e-4) | 34 s a sample on the loaded machine | taken |
+| offset deck, reltol 1e-3 (tt, sample 1) | 20.5 s against 40.5 s | -8.16 and -3.694 mV against -8.25 and -3.691 mV |
+| offset deck, reltol 1e-3 (ff_hot, the same ten samples) | 22 s a sample against 34 s | rejected: untrimmed trip points moved by up to 1.7 mV and trimmed ones by up to 1.3 mV, and the trimmed mean from -2.40 to -1.94 mV |
+| offset deck, reltol 1e-5 (ff_hot, samples 1 and 4, which moved most) | 43 s each | within 0.04 mV of 1e-4, so 1e-4 is converged |
+| loop deck, first pinned sweep in 2 mV steps instead of 0.5 mV (tt, four points) | 118 s against 140 s | rejected: at ss 1.08 V 0 C the -40 mV case ended on an operating point with a loop gain of -25 dB |
 
 ## Where the budget stands
 

@@ -90,7 +90,11 @@ the selected hold node through an inductor, the extracted core gives a margin in
 (48.1 degrees at the least, at ff 1.32 V 0 C), but at tt 1.32 V 0 C and ss 1.32 V 0 C three
 of the operating points are found only by ngspice's transient fallback. The schematic needs
 no fallback at tt 1.32 V 0 C and fails outright at ss 1.32 V 0 C. Adding itl1, gminsteps and
-srcsteps to the options made the tt case fail earlier, so they were not kept. This is open.
+srcsteps to the options made the tt case fail earlier, so they were not kept. A DC sweep of the
+supply from zero ahead of the first pinned sweep was tried as well (hand run of the tt 1.32 V 0 C
+deck on the extracted core). The supply sweep itself needed source stepping, and the pinned sweep
+after it still fell back to the transient operating point three times, so the supply sweep's last
+solution does not carry the first pinned point either. This is open.
 
 The layout takes its devices from the schematic at every build, so a new trim netlist needs
 no change to the script unless a new device should sit somewhere other than the rows that
