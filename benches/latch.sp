@@ -57,14 +57,14 @@ XLD done 0 cparasitic c=25f
 set num_threads=1
 save v(inp) v(inn) v(xdut.outp) v(xdut.outn) v(strobe) v(comp) v(done) vdd#branch v(wellp) v(welln)
 
-* trip point by bisection to 10 uV within 0.16 mV, one level strobed after a large positive
+* trip point by bisection to 10 uV within 2.56 mV, one level strobed after a large positive
 * input and one after a large negative input, each with its own interval
-let low_high = -0.16
-let high_high = 0.16
-let low_low = -0.16
-let high_low = 0.16
+let low_high = -2.56
+let high_high = 2.56
+let low_low = -2.56
+let high_low = 2.56
 let step = 0
-while step < 5
+while step < 9
   let level_high = (low_high+high_high)/2
   let level_low = (low_low+high_low)/2
   alterparam s1 = 1
@@ -111,6 +111,17 @@ while step < 5
 end
 let trip_high = (low_high+high_high)/2
 let trip_low = (low_low+high_low)/2
+
+* A search that never left one end of its interval has found only a bound. The bound is
+* printed, which fails the trip row, and the log says so.
+if abs(trip_high) > 2.55
+  echo "note: the trip point after a positive input lies beyond 2.56 mV, the bound is printed"
+  let trip_high = 2.56*trip_high/abs(trip_high)
+end
+if abs(trip_low) > 2.55
+  echo "note: the trip point after a negative input lies beyond 2.56 mV, the bound is printed"
+  let trip_low = 2.56*trip_low/abs(trip_low)
+end
 set trip_high_text = "$&trip_high"
 set trip_low_text = "$&trip_low"
 let preamp_gain = $gain_text

@@ -51,10 +51,10 @@ Lpinn pinn_l holdn 1e12
 * still fails from scratch
 .option rshunt=1e12 klu
 
-* Known state: the latch's keepers hold comp low and the floating sources of the disabled
+* Known state: the latch's keepers hold comp low, its tail starts at 0.3 V, and the floating sources of the disabled
 * output transistors start at 0.1 V. The wells get no nodeset, because one on the pinned well
 * fights the pin.
-.nodeset v(comp)=0 v(xdut.xlat.comp_n)=1.2 v(xdut.xlat.dummy)=0 v(xdut.xlat.dummy_n)=1.2
+.nodeset v(comp)=0 v(xdut.xlat.comp_n)=1.2 v(xdut.xlat.dummy)=0 v(xdut.xlat.dummy_n)=1.2 v(xdut.xlat.tail)=0.3
 .nodeset v(xdut.xtrm.sp)=0.1 v(xdut.xtrm.sn)=0.1 v(xdut.xtrm.scp)=0.1 v(xdut.xtrm.scn)=0.1
 .nodeset v(xdut.xtrm.dfp)=0.1 v(xdut.xtrm.dfn)=0.1 v(xdut.xtrm.dcp)=0.1 v(xdut.xtrm.dcn)=0.1
 .nodeset v(xdut.xtrm.da)=0.33 v(xdut.xtrm.g1)=0.35 v(xdut.xtrm.vbp2)={vdd - 0.3}

@@ -2,12 +2,14 @@
 .subckt comparator_latch vdd vss outp outn strobe comp done
 
 * clocks
-XI1 vdd vss strobe clock_b comparator_latch_driver
+XI1 vdd vss strobe clock_b comparator_latch_driver wp=6u wn=3u $ 60 fF of drawn clock_b
 XI2 vdd vss clock_b clock comparator_latch_driver
 
-* isolation, closed through the strobe and open in reset
+* isolation, closed through the strobe, open and grounded in reset
 XSP ga strobe outp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 0.25 V input, ample overdrive
 XSN gb strobe outn vss sg13_lv_nmos w=1u l=0.13u ng=1 $ matches
+XR3 ga clock_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ a floating ga keeps the last decision into the next strobe
+XR4 gb clock_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ matches
 
 * integrating stage, outputs reset to ground
 XMT tail clock_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ sets how fast da and db rise against the second stage
@@ -22,16 +24,16 @@ XR2 db clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ reset
 XMS tail2 clock vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ clocked tail
 XM5 qa qb tail2 vss sg13_lv_nmos w=4u l=0.2u ng=2 $ regenerates while qa and qb are still high, longer for matching
 XM6 qb qa tail2 vss sg13_lv_nmos w=4u l=0.2u ng=2 $ matches
-XM7 qa qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ small, it only restores the high side
-XM8 qb qa vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ matches
+XM7 qa qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ keeps qa and qb off mid-rail, where the NMOS pair alone regenerates slowly
+XM8 qb qa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches
 XM3 qa da vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ input, lets go of qa as da rises
 XM4 qb db vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ matches
 
 * buffers, the same load on qa and qb whatever comp holds
-XI3 vdd vss qa set comparator_latch_driver wp=1.5u wn=0.75u
-XI4 vdd vss qb clear comparator_latch_driver wp=1.5u wn=0.75u
-XI5 vdd vss set set_b comparator_latch_driver
-XI6 vdd vss clear clear_b comparator_latch_driver
+XI3 vdd vss qa set comparator_latch_driver
+XI4 vdd vss qb clear comparator_latch_driver
+XI5 vdd vss set set_b comparator_latch_driver wn=3u $ set_b gates comp and done, strong pull-down
+XI6 vdd vss clear clear_b comparator_latch_driver wn=3u $ matches
 
 * comp is driven from either side and held by a weak keeper in reset, so a changed decision
 * costs no extra gate as it would in a cross-coupled SR latch

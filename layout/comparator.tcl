@@ -474,6 +474,8 @@ proc footprint {cell {side 1}} {
 # floorplan
 # Pairs of rows from the bottom up, each pair around the channel that both use. A name with
 # :1 or :2 is one half of an input device.
+# The latch's clock inverters sit at the ends of their rows. Their pins have no mirror, and
+# near the middle their stubs coupled unequally into da and db (0.3 mV of trip point).
 set groups {
     {
         {xtrm/xmb4a xtrm/xmb4b xtrm/xmb4c xtrm/xmb4d}
@@ -498,20 +500,20 @@ set groups {
         {xtrm/xbap xtrm/xrap xtrm/xrf xtrm/xran xtrm/xban}
     }
     {
-        {xtrm/xsap xpre/xrp xpre/xrn xtrm/xsan}
+        {xtrm/xsap xpre/xrp xpre/xmt xpre/xrn xtrm/xsan}
         {xpre/xmn:2 xpre/xmp:2}
     }
     {
         {xpre/xmp:1 xpre/xmn:1}
-        {xlat/xsp xlat/xm1 xpre/xmt xlat/xm2 xlat/xsn}
+        {xlat/xsp xlat/xr3 xlat/xm1 xlat/xmt xlat/xm2 xlat/xr4 xlat/xsn}
     }
     {
-        {xlat/xck/xmn xlat/xci/xmn xlat/xcn xlat/xi5/xmn xlat/xi3/xmn xlat/xr1 xlat/xm5
-         xlat/xgd/xmna xlat/xi1/xmn xlat/xms xlat/xi2/xmn xlat/xgd/xmnb xlat/xm6 xlat/xr2
-         xlat/xi4/xmn xlat/xi6/xmn xlat/xdn xlat/xdi/xmn xlat/xdk/xmn}
-        {xlat/xck/xmp xlat/xci/xmp xlat/xcp xlat/xi5/xmp xlat/xi3/xmp xlat/xm3 xlat/xm7
-         xlat/xgd/xmpa xlat/xi1/xmp xlat/xmt xlat/xi2/xmp xlat/xgd/xmpb xlat/xm8 xlat/xm4
-         xlat/xi4/xmp xlat/xi6/xmp xlat/xdp xlat/xdi/xmp xlat/xdk/xmp}
+        {xlat/xi1/xmn xlat/xck/xmn xlat/xci/xmn xlat/xdn xlat/xi5/xmn xlat/xgd/xmna xlat/xr1
+         xlat/xi3/xmn xlat/xm5 xlat/xms xlat/xm6 xlat/xi4/xmn xlat/xr2 xlat/xgd/xmnb
+         xlat/xi6/xmn xlat/xcn xlat/xdi/xmn xlat/xdk/xmn xlat/xi2/xmn}
+        {xlat/xi1/xmp xlat/xck/xmp xlat/xci/xmp xlat/xcp xlat/xi5/xmp xlat/xgd/xmpa
+         xlat/xi3/xmp xlat/xm3 xlat/xm7 xlat/xm8 xlat/xm4 xlat/xi4/xmp xlat/xgd/xmpb
+         xlat/xi6/xmp xlat/xdp xlat/xdi/xmp xlat/xdk/xmp xlat/xi2/xmp}
     }
 }
 
@@ -809,7 +811,12 @@ foreach item $wanted {
 }
 
 set taken {}
+# da and db choose first, so that their columns land next to their pins.
+set order {}
 foreach item [lsort -integer -index 1 [lsort -index 0 $wanted]] {
+    if {[lindex $item 0] in {xlat/da xlat/db}} {set order [linsert $order 0 $item]} else {lappend order $item}
+}
+foreach item $order {
     lassign $item net reach_channels low high
     if {[dict exists $column $net]} continue
     set partner ""
@@ -924,6 +931,30 @@ for {set channel 0} {$channel < [llength $groups]} {incr channel} {
         lappend units [list $first $members]
     }
     set units [lsort -real -index 0 $units]
+
+    # In the latch and preamplifier channels, the track of a net without a mirror runs
+    # symmetric about the axis. Otherwise it crosses one column of a mirrored pair and not
+    # the other, and a few aF of difference on da and db shift the trip point.
+    set differential 0
+    foreach line [lindex $groups $channel] {
+        foreach entry $line {
+            if {[string match xlat/* $entry] || [string match xpre/* $entry]} {set differential 1}
+        }
+    }
+    if {$differential} {
+        set xs [dict get $channelx $channel]
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        foreach unit $units {
+            set members [lindex $unit 1]
+            set net [lindex $members 0]
+            if {[llength $members] > 1 || [dict exists $partner $net]} continue
+            lassign [dict get $spans $net] lo hi
+            set lo [expr {min($lo, max($left, 2 * $axis - $hi))}]
+            set hi [expr {max($hi, min($right, 2 * $axis - $lo))}]
+            dict set spans $net [list $lo $hi]
+        }
+    }
     set slot 0
     while {[llength $units]} {
         set occupied {}

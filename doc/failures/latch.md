@@ -71,3 +71,76 @@ and outn all the time. On the extracted core that made it worse (1.03 ns at tt a
 ss_cold, still 5 wrong decisions), so the switches stay. The fix is a compact latch and
 preamplifier placement in the layout, with the latch retimed against the extracted loads. It
 is open, and the rows are listed in `signoff/pending`.
+
+## Offset from the tail column
+
+The first drawn core decided 1 for every input down to about -4 mV at the comparator input (hand run of the latch deck on the extracted netlist at tt, inputs of ±0.5 to ±5 mV), so the bench's trip search, which only covers ±0.16 mV, reported its edge. The cause was the integrating stage's tail. XMT sat in the top PMOS row and XM1 and XM2 two rows down, so tail took a Metal5 column, and the router put it 0.9 um from da's column. That gave 2.74 fF from tail to da against 0.78 fF to db, and tail swings by almost 1 V at every strobe. Setting the tail-to-da capacitor to the db value in the netlist moved the trip point from about -4.5 to about -1.5 mV. It was most of the -4.18 mV trimmed mean of the offset bench as well, since the trim loop only nulls the preamplifier's outputs. With the present latch, `signoff sim signoff/awasar.toml offset --corner tt --samples 6` gives a trimmed mean of +2.02 mV (sigma 1.15 mV, untrimmed sigma 4.08 mV), so an offset of the other sign is left that the latch bench, without mismatch, does not show.
+
+XMT now sits between XM1 and XM2 in their own row, and the preamplifier's tail device moved to the middle of the resistor row to make room. tail has no column any more (10.5 fF, against 25.9 fF before).
+
+## Trip point against aF of wiring
+
+With the gross asymmetry gone, the trip point still moved between -0.2 and +0.4 mV from one placement to the next. In the extracted netlist, replacing every coupling of a mirrored net by the mean of it and its mirror put the trip point at +0.055 and +0.075 mV, as on the schematic (a copy of the bench's trip search widened to ±1.28 mV, at tt, giving both bisections). Doing so only for the couplings of da, db, ga and gb gave the same, and doing it for qa, qb, set, clear, comp and the dummy changed nothing. The integrating stage converts a load difference on da and db into an offset of about the overdrive of XM1 and XM2 times the relative difference, so 0.06 fF of 12 fF is already 0.3 mV at the comparator input.
+
+Three things were changed in `layout/comparator.tcl`:
+
+- In the latch and preamplifier channels, the track of a net without a mirror is drawn symmetric about the axis, so that it crosses both columns of a pair or neither. Extending the tracks of mirrored nets that cannot share a slot (qa and qb, outp and outn) as well only added wire, 0.012 ns of delay and 0.008 ns of preamplifier time constant at tt.
+- da and db choose their columns before every other net, so that their columns land next to their pins (3 and 9 um of track in their two channels, against 10 and 4 um before).
+- The clock inverters (XI1, XI2) sit at the ends of the top rows. Near the middle, their stubs coupled 0.46 and 0.53 fF of clock_b and 0.12 and 0.05 fF of strobe into da and db. Averaging only these couplings moved the trip point by +0.33 mV.
+
+The n-wells of the input pair still couple 0.13 to 0.19 fF into da and db, unequally. This is left as it is, because the rows meet their limits with it.
+
+## Decisions remembered through ga and gb
+
+At ss_cold, a decision right after an opposite one came out wrong (+0.154 mV after -0.154 mV at the comparator input, hand run of the deck's decision sequence on the extracted netlist). ga and gb float while the isolation switches are open, settle at about -0.3 V in reset, and keep a differential left by the last decision, which they share with outp and outn at the next strobe. XR3 and XR4 now ground ga and gb while clock_b is high. With them, that decision came out right. We did not use one device between ga and gb, because clock_b falls after the switches close, so it would short outp to outn at the start of every strobe.
+
+XR3 and XR4 upset the loop bench's operating point at ss 1.08 V 0 C. In its fourth case (-40 mV, the other polarity) the op before the ac analysis fails and ngspice's transient fallback leaves a loop gain of -25 dB, so `signoff run signoff/comparator.toml` fails that point. In reset, the latch's tail now sits between an off XMT and two PMOS whose gates are grounded, and is only weakly defined. The same point passes without XR3 and XR4, or with them at the ends of their row (where the trip point moved to +0.155 mV and four decisions went wrong at tt). In a hand copy of the failing deck, adding `v(xdut.xlat_tail)=0.3` (or 0) to its nodesets made all four cases pass (63.7 degrees in the fourth).
+
+## Second stage near mid-rail on the drawn core
+
+With 26 to 32 fF of wiring on qa and qb, the failure of the first cut came back at ss_cold. Once da and db have turned XM3 and XM4 off, qa and qb fall together to about 0.52 V and regenerate from there for up to 0.8 ns. XM7 and XM8 are now 2 um wide. The worst delay of the deck's decision sequence in a hand run at ss_cold was 2.34 ns at 0.5 um (with one strobe left unresolved), 1.71 ns at 2 um, 1.60 ns at 4 um and 1.56 ns at 8 um, so we stopped at 2 um.
+
+Halving XMT kept da and db apart for longer while qa and qb resolved, but it took the bench's delay to 1.04 ns at tt and 1.84 ns at ss_cold, so it was reverted. A wider XI1 (6/3 um) drives the 62 fF that clock_b now carries.
+
+## Logic after the decision
+
+set and clear each ran across the whole top row, because XCN (gate clear) sat on the left beside XCP and the dummy's XDN (gate set) on the right. XCN and XDN have swapped places, so set, set_b and their loads are on the left and clear, clear_b and theirs on the right. set dropped from 30 to 17 fF, and the delay at tt from 0.852 to 0.815 ns. comp now crosses the row instead (34 fF of wiring). XI3 and XI4 use the driver's default 3/1.5 um, and XI5 and XI6 have 3 um NMOS, which took the delay at tt from 0.803 to 0.777 ns. comp still leads done by 11 ps at ff_hot.
+
+## Figures on the extracted core
+
+All figures are from `signoff sim signoff/awasar.toml latch --corner X` on the extracted comparator, without mismatch.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| latch_delay_ns | 0.777 | 1.248 | 0.635 | 0.8 |
+| latch_delay_stretch_ns | 0.781 | 1.240 | 0.636 | 0.5 (stretch) |
+| balance_delay_ns | 0.871 | 1.500 | 0.635 | within the strobe |
+| trip_mv | 0 | 0.045 | -0.05 | within ±0.1 |
+| hysteresis_mv | 0.01 | 0 | 0.01 | |
+| wrong_decisions | 0 | 0 | 0 | 0 |
+| undefined_decisions | 0 | 0 | 0 | 0 |
+| done_not_reset | 0 | 0 | 0 | 0 |
+| preamp_gain | 3.25 | 3.25 | 3.01 | 2.7 to 3.5 |
+| preamp_tau_ns | 0.217 | 0.281 | 0.161 | 0.2 |
+| comp_lead_ps | 16.1 | 26.5 | 11.2 | above 0 |
+| latch_power_uw | 208 | 156 | 293 | |
+
+The extracted wiring on the latch's nets is now qa and qb 26.1 fF, da and db 12.5 fF, ga and gb 10.0 fF (including XR3 and XR4), outp and outn 24.0 fF, set and clear 16.9 fF and clock_b 62 fF. The ports carry more than before: strobe 46.5 fF (20.0), comp 34.3 fF (16.7) and done 21.1 fF (15.5).
+
+## Open rows
+
+latch_speed misses at ss_cold. Three attempts are recorded above (wider XM7 and XM8, the swapped comp drivers with wider XI5 and XI6, and a halved XMT, which was worse), and the best figure is 1.248 ns against 0.8 ns. In a hand run of the deck's decision sequence at ss_cold, about 0.2 ns go from strobe to the integrating stage's tail, 0.3 ns until qa and qb part, 0.5 ns to regenerate from about 0.6 V and 0.25 ns through the buffers to done. The schematic of the same circuit takes 0.750 ns at ss_cold (0.524 ns at tt and 0.451 ns at ff_hot, `--schematic`), so the remaining gap is the drawn wiring, most of it on qa and qb and on clock_b.
+
+preamp_settling misses at tt (0.217 ns) and ss_cold (0.281 ns), and is met at ff_hot (0.161 ns). It was 0.202 and 0.260 ns before the preamplifier's tail device moved into the resistor row, which pushed the output columns out from the axis (outp 24.0 fF, of which 4.95 fF to the preamplifier's own tail). Meeting 0.2 ns at ss_cold needs about a third off the product of load resistance and output capacitance. Letting outp and outn choose their columns right after da and db left them where they were. Neither a shorter rhigh with more tail current (which moves the output level that the trim loop works at) nor a tighter placement of the preamplifier rows has been tried.
+
+## A grounded tail in reset
+
+With XR3 and XR4, the loop bench's operating point failed at ss 1.08 V 0 C, and with a nodeset
+of 0.3 V on the tail it failed at ss 1.32 V 0 C instead (no crossover in the +40 mV case,
+`signoff sim signoff/comparator.toml loop --corner ss_cold`, extracted). Nodesets of 0, 0.6 and
+1.0 V on the tail did not pass both points either. We then grounded the tail in reset with two
+0.3 um NMOS on clock_b, one each side of XMT so that the row stays symmetric. The latch became
+faster at ss_cold (1.11 ns), but the trip point moved to -0.6 to -0.8 mV with five wrong
+decisions at every corner, and the loop bench still found no operating point at ss 1.32 V 0 C
+(`signoff sim signoff/awasar.toml latch --corner tt,ss_cold,ff_hot --samples 0` and the loop
+bench of `signoff/comparator.toml`, extracted). It was not kept.

@@ -83,6 +83,15 @@ size on the other latch nets (da, db, qa, qb, set, clear, clocks) leave every de
 The latch needs ga and gb set to a known level in reset, or its isolation rearranged, before
 its decision rows can hold on the drawn core.
 
+Both have since been done. The bench's trip search covered only ±0.16 mV, so its -0.155 mV was
+a clipped figure, and the real trip point was about -4 mV at the input. It came from the latch
+tail's column, 0.9 um from da's and far from db's (`doc/failures/offset_mean.md`). XMT now sits
+between XM1 and XM2 and the tail needs no column, tracks of unmirrored nets in the latch and
+preamplifier channels run symmetric about the axis, and XR3 and XR4 ground ga and gb in reset
+(`doc/failures/latch.md`). The trip search now covers ±2.56 mV. The wire loads have moved with
+the new placement: qa and qb 26.1 fF, da and db 12.5 fF, ga and gb 10.0 fF, outp and outn
+24.0 fF and clock_b 62 fF.
+
 ## Operating points of the loop bench
 
 The loop bench's operating point is fragile at 1.32 V and 0 C. With the loop bench that pins

@@ -447,3 +447,127 @@ The worst margin that was measured is 57.6 degrees (ff_hot, 1.32 V, 0 C, +40 mV)
 a retry from the other end of the pin sweep, but it was not working in time and is not in the
 bench. The next step is to make the first point of each sweep independent of ngspice's start,
 for example with every node of the swept solution given as a nodeset.
+
+## Coarse overshoot on the extracted core
+
+### Cause
+
+On the extracted core the ±40 mV trims missed 1 mV at four points, all at 105 C, with 2.13 mV
+at ss 1.08 V 105 C. We saved the wells, g1, da and the averager outputs in a two-case copy of
+the trim deck at that point and found that most of the residual is there before the hold. At
+-40 mV the residual was 2.05 mV at the hold instant and 2.13 mV at the read, and at +40 mV it
+was -1.54 and -1.79 mV. So the hold step is 0.08 to 0.25 mV, and the rest is a well that is
+still moving.
+
+The well moves because the coarse phase overshoots. The error crosses zero about 515 ns into
+the trim while g1 still sits near 0.69 V, and the first stage needs about 80 ns to bring g1
+down to where the coarse transistor stops. By the end of the coarse phase the preamplifier
+outputs were -8.8 mV apart against -3.5 mV on the schematic. In the fine phase g1 sits below
+da, the fine transistor is off, and only the fine load pulls the well back, at about 1 mV of
+well per 100 ns (0.14 mV at the input). That is too slow to undo 2.7 mV in 400 ns. The drawn
+wiring on g1 and da makes the lag longer, but it is not the only term. Doubling the first
+stage's tail current and its mirror together left the residual where it was (2.39 mV).
+
+The +40 mV case, where holdp is the trimmed well, has the larger hold step. When the
+amplifier stops, g1 falls to vss and couples into holdp through 13.5 fF of wiring, against
+1.3 fF into holdn. The same step most likely gives the -0.1 to -0.5 mV that the extracted core
+leaves with no offset at most points (the schematic leaves at most 0.05 mV), but we have not
+checked it, and we did not change the wiring.
+
+At ff 1.08 V 105 C the baseline misses the other way (+0.91 and -1.06 mV, under-trimmed). The
+coarse timer ends there after about 150 ns, while the well is still slewing 5 mV short of the
+target, and the fine stage pulls the rest in too slowly because g1 has little headroom above
+da at 1.08 V.
+
+### Attempts
+
+Hand runs of the two-case copy of the trim deck on the extracted netlist, with each change made
+in the netlist. The figures are the residuals at the read in mV.
+
+| Change | ss 1.08 V 105 C, -40 / +40 | ff 1.08 V 105 C, +40 / -40 |
+|---|---|---|
+| none | 2.13 / -1.79 | 0.91 / -1.06 |
+| first-stage tail 40 uA | 1.24 / -1.23 | |
+| tail 60 uA | 0.87 / -0.98 | |
+| tail 80 uA (the tail device is in triode at 1.08 V) | 0.71 / -0.87 | |
+| tail 40 uA, mirror twice as wide (da 0.31 V against 0.37 V) | 2.39 / -2.13 | |
+| tail 60 uA, mirror three times as wide | 2.60 / -2.15 | |
+| 60 kohm from g1 to da in the coarse phase | -18.8 / 31.6 | |
+| 1.25 uA sink on g1 in the coarse phase, tail 40 uA | -6.64 / 6.80 | |
+| 2.5 uA sink on g1 in the coarse phase, tail 40 uA | -13.2 / 19.1 | |
+| mirror at three quarters of its width | 1.43 / -1.09 | 2.34 / -1.88 |
+| mirror at half its width | 0.02 / 0.09 | 6.33 / -5.27 (trim bench) |
+| mirror at half width, coarse loads 12 units | -0.38 / 0.74 | 7.25 / -6.12 |
+
+The tail current helped only through da, which rises with it. da sets the unit current of
+every output stage through the load replica, so a higher da pulls a coarse overshoot back
+faster. The half-width mirror raises da by about 100 mV at ss 105 C and nearly removes the
+residual there, but at ff 1.08 V 105 C it takes g1's headroom, and the coarse shortfall is no
+longer pulled in. The resistor and the sink on g1 stop the coarse move far too early. At the
+worst loop point (ff 1.32 V 0 C) the half-width mirror gave 59.6, 49.95, 65.5 and 55.0 degrees
+for +1, +40, -1 and -40 mV against 48.07 degrees at worst before (hand run of the loop deck on
+the extracted netlist), probably because da carries less gate area. The other loop points were not run
+with the mirror alone.
+
+### Half-width mirror with a latched coarse end
+
+The best trim we found combined two changes, and it is not in the cell, because it fails the
+loop's row.
+
+| Change | Reason |
+|---|---|
+| XNA1, XNB1 8/4 to 4/4 um, XNA2, XNB2 16/1 to 8/1 um | da about 100 mV higher, so the fine load pulls back a coarse overshoot within the fine phase |
+| XFL4 a NOR2, XFL5 (NOR2) and XGL (inverter on g1) added | the coarse phase lasts at least as long as the timer, and then until g1 falls below the inverter's threshold (0.55 to 0.69 V), after which fine latches until the next trim |
+
+With the latch, the coarse move at ff 1.08 V 105 C runs to its end. The comparator went from 252
+to 260 devices (241 to 249 MOS, 6 cmim and 5 rhigh). We also tried a NAND2 with tied inputs
+as the threshold gate (0.59 to 0.76 V), which needed XFL3 to be a NAND2 as well so that the
+floorplan found a column for pd. It gave 1.27 mV at ss 1.08 V 105 C and 0.72 mV at ff 1.08 V
+105 C (`signoff sim signoff/awasar.toml trim --corner ss_cold,ff_hot --at vdd=1.08 --at
+temp=105`, extracted), so the inverter stayed. A discrete skewed inverter and the NAND2 alone
+both stopped the layout script with no free column for pd.
+
+The table gives the residual in mV from `signoff sim signoff/awasar.toml trim --corner
+tt,ss_cold,ff_hot --samples 0 -j 2` on the extracted core with both changes. The last column
+is the +5 mV case with detect fed the opposite sign, which the row leaves out.
+
+| Corner, vdd, temp | 0 | +1 | -1 | +5 | -5 | +40 | -40 | +60 | -60 | forward bias (V) | +5, wrong sign |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.08 V, 0 C | -0.37 | -0.51 | 0.12 | -0.76 | 0.30 | 0.28 | -0.41 | 0.84 | -1.07 | 0.204 | 0.31 |
+| tt, 1.08 V, 105 C | -0.31 | -0.14 | -0.08 | 0.33 | -0.53 | -0.45 | 0.36 | -0.87 | 1.07 | 0.158 | 0.58 |
+| tt, 1.32 V, 0 C | -0.23 | -0.06 | -0.22 | 0.33 | -0.58 | -1.13 | 0.57 | -0.60 | 0.33 | 0.059 | 0.24 |
+| tt, 1.32 V, 105 C | 0.01 | 0.07 | -0.26 | 0.25 | -0.52 | -0.15 | -0.17 | -0.44 | 0.21 | 0.021 | 0.61 |
+| ss_cold, 1.08 V, 0 C | -0.48 | -0.60 | 0.15 | -0.67 | 0.19 | 0.12 | -0.07 | 1.43 | -1.68 | 0.244 | 0.30 |
+| ss_cold, 1.08 V, 105 C | -0.06 | 0.18 | -0.40 | 0.66 | -0.93 | -1.03 | 0.97 | -1.51 | 1.84 | 0.204 | 0.42 |
+| ss_cold, 1.32 V, 0 C | -0.11 | 0.16 | -0.40 | 0.42 | -0.78 | -1.21 | 0.44 | -1.68 | 1.24 | 0.116 | 0.30 |
+| ss_cold, 1.32 V, 105 C | 0.15 | 0.18 | -0.43 | 0.10 | -0.38 | 0.45 | -0.79 | -1.38 | 1.27 | 0.069 | 0.49 |
+| ff_hot, 1.08 V, 0 C | -0.28 | -0.22 | -0.02 | -0.05 | -0.20 | 0.03 | -0.23 | 0.65 | -0.70 | 0.174 | 0.53 |
+| ff_hot, 1.08 V, 105 C | -0.11 | -0.01 | -0.19 | 0.35 | -0.55 | 0.42 | -0.56 | 0.28 | -0.28 | 0.120 | 0.84 |
+| ff_hot, 1.32 V, 0 C | 0.04 | 0.18 | -0.21 | 0.30 | -0.41 | -0.17 | -0.07 | -0.33 | 0.08 | 0.025 | 0.58 |
+| ff_hot, 1.32 V, 105 C | -0.03 | 0.10 | -0.25 | 0.47 | -0.62 | 0.59 | -0.81 | 0.44 | -0.64 | 0.000 | 0.81 |
+
+The worst point went from 2.13 to 1.21 mV, and of the four points that missed before only ss
+1.08 V 105 C still misses (1.03 mV). Two points that passed now miss, ss 1.32 V 0 C (1.21 mV)
+and tt 1.32 V 0 C (1.13 mV), both over-trimmed at +40 mV. At 1.32 V g1 swings higher during
+the coarse phase, so the latch keeps the coarse stage on after the zero crossing and the
+overshoot grows. The forward bias stays at most 0.244 V.
+
+The loop's row then fails. `signoff run signoff/comparator.toml` (DRC and LVS clean) gave 36.7
+and 43.7 degrees at ss 1.32 V 0 C with ±40 mV, where the unchanged cell gives 51.3 and 58.0, and 6 of its 12 points lost one or more cases to
+a failed operating point (tt 1.08 V 105 C and ff 1.32 V 105 C gave no value at all). With the
+mirror at three quarters of its width and the same latch, `signoff sim signoff/comparator.toml
+loop --corner ss_cold,tt --at vdd=1.32 --at temp=0` gave 44.3 degrees at tt and no operating
+point at ss_cold. The latch is bistable at DC whenever g1 sits above the inverter's threshold,
+which is a likely reason for the lost operating points, but we did not separate its share from
+the mirror's. Both changes were taken out again, and the cell is as it was before this section.
+
+### State
+
+The row is still missed at ss 1.08 V 105 C (2.13 mV), tt 1.32 V 105 C (1.46 mV), ff 1.32 V
+105 C (1.06 mV) and ff 1.08 V 105 C (1.05 mV). These are the figures of the extracted core before
+this work, and of them only ss 1.08 V 105 C was run again here (`signoff sim
+signoff/awasar.toml trim --corner ss_cold --at vdd=1.08 --at temp=105`, 2.13 mV). The next step is a coarse drive without the first stage's lag, for example a small
+low-gain stage that drives the coarse transistors directly, so that the coarse move stops at
+the zero crossing instead of 80 ns after it. A timer that tracks the coarse transistor's
+strength rather than the bias current would remove the shortfall at ff 1.08 V 105 C without a
+latch, which the loop bench's operating point cannot tolerate.
