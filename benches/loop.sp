@@ -51,32 +51,174 @@ Lpinn pinn_l holdn 1e12
 * still fails from scratch
 .option rshunt=1e12 klu
 
-* Known state: the latch's keepers hold comp low, its tail starts at 0.3 V, and the floating sources of the disabled
-* output transistors start at 0.1 V. The wells get no nodeset, because one on the pinned well
-* fights the pin.
-.nodeset v(comp)=0 v(xdut.xlat.comp_n)=1.2 v(xdut.xlat.dummy)=0 v(xdut.xlat.dummy_n)=1.2 v(xdut.xlat.tail)=0.3
-.nodeset v(xdut.xtrm.sp)=0.1 v(xdut.xtrm.sn)=0.1 v(xdut.xtrm.scp)=0.1 v(xdut.xtrm.scn)=0.1
-.nodeset v(xdut.xtrm.dfp)=0.1 v(xdut.xtrm.dfn)=0.1 v(xdut.xtrm.dcp)=0.1 v(xdut.xtrm.dcn)=0.1
-.nodeset v(xdut.xtrm.da)=0.33 v(xdut.xtrm.g1)=0.35 v(xdut.xtrm.vbp2)={vdd - 0.3}
-.nodeset v(xdut.outp)=0.25 v(xdut.outn)=0.25 v(xdut.xtrm.avp)=0.25 v(xdut.xtrm.avn)=0.25
+* Known state: the latch's keepers hold comp low and the floating sources of the disabled output
+* transistors start at 0.1 V. Before every ac the control block moves each nodeset to the swept
+* solution. The ac's operating point lands there only when the bias generator, both wells and
+* the logic are among them, because the pinned loop has other solutions nearby.
+* starting values
+.param start_comp=0 start_comp_n=1.2 start_dummy=0 start_dummy_n=1.2 start_outp=0.25
+.param start_outn=0.25 start_avp=0.25 start_avn=0.25 start_ea_a=0.25 start_ea_b=0.25
+.param start_da=0.33 start_g1=0.35 start_sp=0.1 start_sn=0.1 start_scp=0.1 start_scn=0.1
+.param start_dfp=0.1 start_dfn=0.1 start_dcp=0.1 start_dcn=0.1 start_vbp2={vdd - 0.3}
+.param start_vbp=0.58 start_vbn=0.55 start_holdp={vdd} start_holdn={vdd} start_wellp={vdd}
+.param start_welln={vdd} start_latch_tail=0.3 start_latch_tail2={vdd - 0.13}
+.param start_preamp_tail={vdd - 0.44} start_tail={vdd - 0.3} start_vdde={vdd} start_dam=0.1
+.param start_g1m=0.1 start_sap=0.25 start_san=0.25 start_gpp={vdd - 0.4} start_gpn={vdd - 0.4}
+.param start_gcp={vdd} start_gcn={vdd} start_loadp={vdd} start_loadn={vdd}
+.param start_csr={vdd - 0.4} start_floor=0.5 start_vfg={vdd - 0.4} start_bias_pdb={vdd}
+.param start_bias_gate=0.37 start_bias_source=0.07 start_bias_sense=0.8 start_bias_supply={vdd}
+.param start_ennc=0 start_released_b=0 start_released={vdd} start_fine={vdd} start_fine_b=0
+.param start_ea={vdd} start_trackb=0 start_track={vdd} start_coarse_b={vdd} start_coarse=0
+.param start_enpc=0 start_enpcb={vdd} start_enncb={vdd} start_drive_b=0 start_drive={vdd}
+.param start_polb={(1 - polv)*vdd} start_eab=0 start_hold_off={vdd} start_trim_amp_b=0
+.param start_kick_sink=0 start_kick=0 start_enp={polv*vdd} start_enn={(1 - polv)*vdd}
+.param start_enpb={(1 - polv)*vdd} start_ennb={polv*vdd} start_waiting=0 start_ramp={vdd}
+.param start_fine_ramp={vdd} start_trim_drive_b=0 start_settled={vdd} start_settled_b=0
+.param start_bypass=0 start_latch_clock=0 start_latch_clock_b={vdd} start_latch_set=0
+.param start_latch_set_b={vdd} start_latch_clear=0 start_latch_clear_b={vdd}
+.param start_latch_qa={vdd} start_latch_qb={vdd} start_latch_da=0 start_latch_db=0
+.param start_latch_ga=0 start_latch_gb=0 start_done=0
+* present values, moved by the control block
+.param nodeset_comp={start_comp} nodeset_comp_n={start_comp_n} nodeset_dummy={start_dummy}
+.param nodeset_dummy_n={start_dummy_n} nodeset_outp={start_outp} nodeset_outn={start_outn}
+.param nodeset_avp={start_avp} nodeset_avn={start_avn} nodeset_ea_a={start_ea_a}
+.param nodeset_ea_b={start_ea_b} nodeset_da={start_da} nodeset_g1={start_g1}
+.param nodeset_sp={start_sp} nodeset_sn={start_sn} nodeset_scp={start_scp}
+.param nodeset_scn={start_scn} nodeset_dfp={start_dfp} nodeset_dfn={start_dfn}
+.param nodeset_dcp={start_dcp} nodeset_dcn={start_dcn} nodeset_vbp2={start_vbp2}
+.param nodeset_vbp={start_vbp} nodeset_vbn={start_vbn} nodeset_holdp={start_holdp}
+.param nodeset_holdn={start_holdn} nodeset_wellp={start_wellp} nodeset_welln={start_welln}
+.param nodeset_latch_tail={start_latch_tail} nodeset_latch_tail2={start_latch_tail2}
+.param nodeset_preamp_tail={start_preamp_tail} nodeset_tail={start_tail}
+.param nodeset_vdde={start_vdde} nodeset_dam={start_dam} nodeset_g1m={start_g1m}
+.param nodeset_sap={start_sap} nodeset_san={start_san} nodeset_gpp={start_gpp}
+.param nodeset_gpn={start_gpn} nodeset_gcp={start_gcp} nodeset_gcn={start_gcn}
+.param nodeset_loadp={start_loadp} nodeset_loadn={start_loadn} nodeset_csr={start_csr}
+.param nodeset_floor={start_floor} nodeset_vfg={start_vfg} nodeset_bias_pdb={start_bias_pdb}
+.param nodeset_bias_gate={start_bias_gate} nodeset_bias_source={start_bias_source}
+.param nodeset_bias_sense={start_bias_sense} nodeset_bias_supply={start_bias_supply}
+.param nodeset_ennc={start_ennc} nodeset_released_b={start_released_b}
+.param nodeset_released={start_released} nodeset_fine={start_fine}
+.param nodeset_fine_b={start_fine_b} nodeset_ea={start_ea} nodeset_trackb={start_trackb}
+.param nodeset_track={start_track} nodeset_coarse_b={start_coarse_b}
+.param nodeset_coarse={start_coarse} nodeset_enpc={start_enpc} nodeset_enpcb={start_enpcb}
+.param nodeset_enncb={start_enncb} nodeset_drive_b={start_drive_b} nodeset_drive={start_drive}
+.param nodeset_polb={start_polb} nodeset_eab={start_eab} nodeset_hold_off={start_hold_off}
+.param nodeset_trim_amp_b={start_trim_amp_b} nodeset_kick_sink={start_kick_sink}
+.param nodeset_kick={start_kick} nodeset_enp={start_enp} nodeset_enn={start_enn}
+.param nodeset_enpb={start_enpb} nodeset_ennb={start_ennb} nodeset_waiting={start_waiting}
+.param nodeset_ramp={start_ramp} nodeset_fine_ramp={start_fine_ramp}
+.param nodeset_trim_drive_b={start_trim_drive_b} nodeset_settled={start_settled}
+.param nodeset_settled_b={start_settled_b} nodeset_bypass={start_bypass}
+.param nodeset_latch_clock={start_latch_clock} nodeset_latch_clock_b={start_latch_clock_b}
+.param nodeset_latch_set={start_latch_set} nodeset_latch_set_b={start_latch_set_b}
+.param nodeset_latch_clear={start_latch_clear} nodeset_latch_clear_b={start_latch_clear_b}
+.param nodeset_latch_qa={start_latch_qa} nodeset_latch_qb={start_latch_qb}
+.param nodeset_latch_da={start_latch_da} nodeset_latch_db={start_latch_db}
+.param nodeset_latch_ga={start_latch_ga} nodeset_latch_gb={start_latch_gb}
+.param nodeset_done={start_done}
+.nodeset v(comp)={nodeset_comp} v(xdut.xlat.comp_n)={nodeset_comp_n}
+.nodeset v(xdut.xlat.dummy)={nodeset_dummy} v(xdut.xlat.dummy_n)={nodeset_dummy_n}
+.nodeset v(xdut.outp)={nodeset_outp} v(xdut.outn)={nodeset_outn} v(xdut.xtrm.avp)={nodeset_avp}
+.nodeset v(xdut.xtrm.avn)={nodeset_avn} v(xdut.xtrm.ea_a)={nodeset_ea_a}
+.nodeset v(xdut.xtrm.ea_b)={nodeset_ea_b} v(xdut.xtrm.da)={nodeset_da}
+.nodeset v(xdut.xtrm.g1)={nodeset_g1} v(xdut.xtrm.sp)={nodeset_sp} v(xdut.xtrm.sn)={nodeset_sn}
+.nodeset v(xdut.xtrm.scp)={nodeset_scp} v(xdut.xtrm.scn)={nodeset_scn}
+.nodeset v(xdut.xtrm.dfp)={nodeset_dfp} v(xdut.xtrm.dfn)={nodeset_dfn}
+.nodeset v(xdut.xtrm.dcp)={nodeset_dcp} v(xdut.xtrm.dcn)={nodeset_dcn}
+.nodeset v(xdut.xtrm.vbp2)={nodeset_vbp2} v(vbp)={nodeset_vbp} v(vbn)={nodeset_vbn}
+.nodeset v(holdp)={nodeset_holdp} v(holdn)={nodeset_holdn} v(wellp)={nodeset_wellp}
+.nodeset v(welln)={nodeset_welln} v(xdut.xlat.tail)={nodeset_latch_tail}
+.nodeset v(xdut.xlat.tail2)={nodeset_latch_tail2} v(xdut.xpre.tail)={nodeset_preamp_tail}
+.nodeset v(xdut.xtrm.tail)={nodeset_tail} v(xdut.xtrm.vdde)={nodeset_vdde}
+.nodeset v(xdut.xtrm.dam)={nodeset_dam} v(xdut.xtrm.g1m)={nodeset_g1m}
+.nodeset v(xdut.xtrm.sap)={nodeset_sap} v(xdut.xtrm.san)={nodeset_san}
+.nodeset v(xdut.xtrm.gpp)={nodeset_gpp} v(xdut.xtrm.gpn)={nodeset_gpn}
+.nodeset v(xdut.xtrm.gcp)={nodeset_gcp} v(xdut.xtrm.gcn)={nodeset_gcn}
+.nodeset v(xdut.xtrm.loadp)={nodeset_loadp} v(xdut.xtrm.loadn)={nodeset_loadn}
+.nodeset v(xdut.xtrm.csr)={nodeset_csr} v(xdut.xtrm.floor)={nodeset_floor}
+.nodeset v(xdut.xtrm.vfg)={nodeset_vfg} v(xbias.pdb)={nodeset_bias_pdb}
+.nodeset v(xbias.gate)={nodeset_bias_gate} v(xbias.source)={nodeset_bias_source}
+.nodeset v(xbias.sense)={nodeset_bias_sense} v(xbias.sense_supply)={nodeset_bias_supply}
+.nodeset v(xdut.xtrm.ennc)={nodeset_ennc} v(xdut.xtrm.released_b)={nodeset_released_b}
+.nodeset v(xdut.xtrm.released)={nodeset_released} v(xdut.xtrm.fine)={nodeset_fine}
+.nodeset v(xdut.xtrm.fine_b)={nodeset_fine_b} v(xdut.xtrm.ea)={nodeset_ea}
+.nodeset v(xdut.xtrm.trackb)={nodeset_trackb} v(xdut.xtrm.track)={nodeset_track}
+.nodeset v(xdut.xtrm.coarse_b)={nodeset_coarse_b} v(xdut.xtrm.coarse)={nodeset_coarse}
+.nodeset v(xdut.xtrm.enpc)={nodeset_enpc} v(xdut.xtrm.enpcb)={nodeset_enpcb}
+.nodeset v(xdut.xtrm.enncb)={nodeset_enncb} v(xdut.xtrm.drive_b)={nodeset_drive_b}
+.nodeset v(xdut.xtrm.drive)={nodeset_drive} v(xdut.xtrm.polb)={nodeset_polb}
+.nodeset v(xdut.xtrm.eab)={nodeset_eab} v(xdut.xtrm.hold_off)={nodeset_hold_off}
+.nodeset v(xdut.xtrm.trim_amp_b)={nodeset_trim_amp_b}
+.nodeset v(xdut.xtrm.kick_sink)={nodeset_kick_sink} v(xdut.xtrm.kick)={nodeset_kick}
+.nodeset v(xdut.xtrm.enp)={nodeset_enp} v(xdut.xtrm.enn)={nodeset_enn}
+.nodeset v(xdut.xtrm.enpb)={nodeset_enpb} v(xdut.xtrm.ennb)={nodeset_ennb}
+.nodeset v(xdut.xtrm.waiting)={nodeset_waiting} v(xdut.xtrm.ramp)={nodeset_ramp}
+.nodeset v(xdut.xtrm.fine_ramp)={nodeset_fine_ramp}
+.nodeset v(xdut.xtrm.trim_drive_b)={nodeset_trim_drive_b}
+.nodeset v(xdut.xtrm.settled)={nodeset_settled} v(xdut.xtrm.settled_b)={nodeset_settled_b}
+.nodeset v(xdut.xtrm.bypass)={nodeset_bypass} v(xdut.xlat.clock)={nodeset_latch_clock}
+.nodeset v(xdut.xlat.clock_b)={nodeset_latch_clock_b} v(xdut.xlat.set)={nodeset_latch_set}
+.nodeset v(xdut.xlat.set_b)={nodeset_latch_set_b} v(xdut.xlat.clear)={nodeset_latch_clear}
+.nodeset v(xdut.xlat.clear_b)={nodeset_latch_clear_b} v(xdut.xlat.qa)={nodeset_latch_qa}
+.nodeset v(xdut.xlat.qb)={nodeset_latch_qb} v(xdut.xlat.da)={nodeset_latch_da}
+.nodeset v(xdut.xlat.db)={nodeset_latch_db} v(xdut.xlat.ga)={nodeset_latch_ga}
+.nodeset v(xdut.xlat.gb)={nodeset_latch_gb} v(done)={nodeset_done}
+
+* The ac keeps its operating point as a plot of its own, which the control block compares
+* with the swept solution.
+.option keepopinfo
 
 .control
 set num_threads=1
 set offsets = ( 0.001 0.04 -0.001 -0.04 )
 set pols = ( 1 1 0 0 )
+
+* nodes moved to the swept solution
+set nodeset_names = ( comp comp_n dummy dummy_n outp outn avp avn ea_a ea_b da g1 sp sn scp scn dfp dfn dcp dcn
++ vbp2 vbp vbn holdp holdn wellp welln latch_tail latch_tail2 preamp_tail tail vdde dam g1m sap
++ san gpp gpn gcp gcn loadp loadn csr floor vfg bias_pdb bias_gate bias_source bias_sense
++ bias_supply ennc released_b released fine fine_b ea trackb track coarse_b coarse enpc enpcb
++ enncb drive_b drive polb eab hold_off trim_amp_b kick_sink kick enp enn enpb ennb waiting
++ ramp fine_ramp trim_drive_b settled settled_b bypass latch_clock latch_clock_b latch_set
++ latch_set_b latch_clear latch_clear_b latch_qa latch_qb latch_da latch_db latch_ga latch_gb
++ done )
+set nodeset_nodes = ( comp xdut.xlat.comp_n xdut.xlat.dummy xdut.xlat.dummy_n xdut.outp xdut.outn xdut.xtrm.avp
++ xdut.xtrm.avn xdut.xtrm.ea_a xdut.xtrm.ea_b xdut.xtrm.da xdut.xtrm.g1 xdut.xtrm.sp
++ xdut.xtrm.sn xdut.xtrm.scp xdut.xtrm.scn xdut.xtrm.dfp xdut.xtrm.dfn xdut.xtrm.dcp
++ xdut.xtrm.dcn xdut.xtrm.vbp2 vbp vbn holdp holdn wellp welln xdut.xlat.tail xdut.xlat.tail2
++ xdut.xpre.tail xdut.xtrm.tail xdut.xtrm.vdde xdut.xtrm.dam xdut.xtrm.g1m xdut.xtrm.sap
++ xdut.xtrm.san xdut.xtrm.gpp xdut.xtrm.gpn xdut.xtrm.gcp xdut.xtrm.gcn xdut.xtrm.loadp
++ xdut.xtrm.loadn xdut.xtrm.csr xdut.xtrm.floor xdut.xtrm.vfg xbias.pdb xbias.gate xbias.source
++ xbias.sense xbias.sense_supply xdut.xtrm.ennc xdut.xtrm.released_b xdut.xtrm.released
++ xdut.xtrm.fine xdut.xtrm.fine_b xdut.xtrm.ea xdut.xtrm.trackb xdut.xtrm.track
++ xdut.xtrm.coarse_b xdut.xtrm.coarse xdut.xtrm.enpc xdut.xtrm.enpcb xdut.xtrm.enncb
++ xdut.xtrm.drive_b xdut.xtrm.drive xdut.xtrm.polb xdut.xtrm.eab xdut.xtrm.hold_off
++ xdut.xtrm.trim_amp_b xdut.xtrm.kick_sink xdut.xtrm.kick xdut.xtrm.enp xdut.xtrm.enn
++ xdut.xtrm.enpb xdut.xtrm.ennb xdut.xtrm.waiting xdut.xtrm.ramp xdut.xtrm.fine_ramp
++ xdut.xtrm.trim_drive_b xdut.xtrm.settled xdut.xtrm.settled_b xdut.xtrm.bypass xdut.xlat.clock
++ xdut.xlat.clock_b xdut.xlat.set xdut.xlat.set_b xdut.xlat.clear xdut.xlat.clear_b
++ xdut.xlat.qa xdut.xlat.qb xdut.xlat.da xdut.xlat.db xdut.xlat.ga xdut.xlat.gb done )
 let n = 1
 while n <= 4
   set offset_now = $offsets[$&n]
   set pol_now = $pols[$&n]
   alterparam offset = $offset_now
   alterparam polv = $pol_now
+  let k = 1
+  while k <= 95
+    alterparam nodeset_$nodeset_names[$&k] = {start_$nodeset_names[$&k]}
+    let k = k + 1
+  end
   reset
   if $pol_now = 1
     set pin = vpinp
     set pin_resistor = rpinp
+    set hold = holdp
   else
     set pin = vpinn
     set pin_resistor = rpinn
+    set hold = holdn
   end
   alter $pin_resistor = 1
 
@@ -98,39 +240,66 @@ while n <= 4
   set step_now = $&approach_step
   set stop_now = $&approach_stop
 
-  * Every op starts from the solution that the analysis before it left behind, and an ac
-  * analysis leaves its small-signal solution there. Each ac therefore follows a reset and a
-  * sweep from vdd that ends on the pin voltage. The stop is half a step long because the
-  * step is rounded when it is passed on, and a last point short of the pin voltage lets the
-  * next op fail.
+  * The ac's own operating point starts from the nodesets and not from the sweep, and at
+  * 65 dB of open-loop gain it can land on another solution. The swept solution at the pin
+  * voltage therefore becomes the nodesets of both acs, and each ac's kept operating point
+  * is checked against it. The stop is half a step long because the step is rounded when it
+  * is passed on.
+  * A transient fallback at the first point of a sweep leaves the pinning inductor with mV
+  * across it for the rest of that sweep, so the long approach is followed by ten steps that
+  * start from its nodesets, and their last point is the one the acs use.
+  let settle_from = drop - 10*approach_step
+  set settle_now = $&settle_from
+  foreach sweep_from 0 $settle_now
+    reset
+    alter $pin_resistor = 1
+    alter $pin dc = $drop_now
+    dc $pin $sweep_from $stop_now $step_now
+    let last = length(i($pin)) - 1
+    let k = 1
+    while k <= 95
+      let swept = v($nodeset_nodes[$&k])[$&last]
+      set value = $&swept
+      alterparam nodeset_$nodeset_names[$&k] = $value
+      let k = k + 1
+    end
+  end
+  let offset_mv = 1000*$offset_now
+  let polarity = $pol_now
+  let well_v = v($hold)[$&last]
+  let pin_current_na = 1e9*i($pin)[$&last]
+  print offset_mv polarity well_v pin_current_na
+  set well_level = $&well_v
+  let swept = v(xdut.xtrm.g1)[$&last]
+  set g1_level = $&swept
+  let swept = v(xdut.xtrm.da)[$&last]
+  set da_level = $&swept
+
+  * voltage injection
   reset
   alter $pin_resistor = 1
   alter $pin dc = $drop_now
-  dc $pin 0 $stop_now $step_now
-  let offset_mv = 1000*$offset_now
-  let polarity = $pol_now
-  if $pol_now = 1
-    let well_v = v(holdp)[200]
-  else
-    let well_v = v(holdn)[200]
-  end
-  let pin_current_na = 1e9*i($pin)[200]
-  print offset_mv polarity well_v pin_current_na
-
-  * voltage injection
   ac dec 20 100 1g
+  set first = $curplot
+  setplot previous
+  let op_error = abs(v($hold) - $well_level) + abs(v(xdut.xtrm.g1) - $g1_level) + abs(v(xdut.xtrm.da) - $da_level)
+  set op_error_now = $&op_error
+  echo "voltage injection: the ac's operating point is $op_error_now V from the swept one"
+  if op_error > 1e-3
+    echo "error: the ac's operating point is not the swept solution"
+    quit 1
+  end
+  setplot $first
   if $pol_now = 1
     let vx = v(wellp)
     let ix = i(vprobep)
-    let forward = v(holdp)/(v(xdut.xtrm.ea_a)-v(xdut.xtrm.ea_b))
   else
     let vx = v(welln)
     let ix = i(vproben)
-    let forward = v(holdn)/(v(xdut.xtrm.ea_a)-v(xdut.xtrm.ea_b))
   end
+  let forward = v($hold)/(v(xdut.xtrm.ea_a)-v(xdut.xtrm.ea_b))
   let erramp_gain_db = db(forward[0])
   print erramp_gain_db
-  set first = $curplot
 
   * current injection
   reset
@@ -140,8 +309,17 @@ while n <= 4
   alter vproben acmag=0
   alter iprobep acmag=$pol_now
   alter iproben acmag=1-$pol_now
-  dc $pin 0 $stop_now $step_now
   ac dec 20 100 1g
+  set second = $curplot
+  setplot previous
+  let op_error = abs(v($hold) - $well_level) + abs(v(xdut.xtrm.g1) - $g1_level) + abs(v(xdut.xtrm.da) - $da_level)
+  set op_error_now = $&op_error
+  echo "current injection: the ac's operating point is $op_error_now V from the swept one"
+  if op_error > 1e-3
+    echo "error: the ac's operating point is not the swept solution"
+    quit 1
+  end
+  setplot $second
   if $pol_now = 1
     let vy = v(wellp)
     let iy = i(vprobep)

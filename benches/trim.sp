@@ -65,6 +65,7 @@ set offsets = ( 0 0.001 -0.001 0.005 -0.005 0.04 -0.04 0.06 -0.06 0.005 )
 set pols = ( 1 1 0 1 0 1 0 1 0 0 )
 let worst = 0
 let worst_residual = 0
+let worst_ratio = 0
 let n = 1
 while n <= 10
   set offset_now = $offsets[$&n]
@@ -116,10 +117,20 @@ while n <= 10
       end
     end
   end
+
+  * A trim that does not halve an offset of 5 mV or more has run the wrong way or stopped
+  if abs(offset_mv) > 4
+    if n < 10
+      if abs(residual_mv)/abs(offset_mv) > worst_ratio
+        let worst_ratio = abs(residual_mv)/abs(offset_mv)
+      end
+    end
+  end
   let n = n + 1
 end
 let forward_bias_v = worst
 let residual_worst_mv = worst_residual
-print forward_bias_v residual_worst_mv
+let residual_ratio_worst = worst_ratio
+print forward_bias_v residual_worst_mv residual_ratio_worst
 .endc
 .end

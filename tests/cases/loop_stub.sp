@@ -11,12 +11,35 @@ C1 a b {c}
 .subckt bias vdd vss pd vbp vbn
 Rp vbp vss 1meg
 Rn vbn vss 1meg
+R1 pdb vss 1meg
+R2 gate vss 1meg
+R3 source vss 1meg
+R4 sense vss 1meg
+R5 sense_supply vss 1meg
 .ends
 
 .subckt stub_latch
 R1 comp_n 0 1meg
 R2 dummy 0 1meg
 R3 dummy_n 0 1meg
+R4 tail 0 1meg
+R5 tail2 0 1meg
+R6 clock 0 1meg
+R7 clock_b 0 1meg
+R8 set 0 1meg
+R9 set_b 0 1meg
+R10 clear 0 1meg
+R11 clear_b 0 1meg
+R12 qa 0 1meg
+R13 qb 0 1meg
+R14 da 0 1meg
+R15 db 0 1meg
+R16 ga 0 1meg
+R17 gb 0 1meg
+.ends
+
+.subckt stub_preamp
+R1 tail 0 1meg
 .ends
 
 .subckt stub_trim vdd inp inn pol wellp welln holdp holdn gain=100 sense=1 pole1=1e3 pole2=1e6
@@ -33,6 +56,53 @@ R10 g1 0 1meg
 R11 vbp2 0 1meg
 R12 avp 0 1meg
 R13 avn 0 1meg
+R14 tail 0 1meg
+R15 vdde 0 1meg
+R16 dam 0 1meg
+R17 g1m 0 1meg
+R18 sap 0 1meg
+R19 san 0 1meg
+R20 gpp 0 1meg
+R21 gpn 0 1meg
+R22 gcp 0 1meg
+R23 gcn 0 1meg
+R24 loadp 0 1meg
+R25 loadn 0 1meg
+R26 csr 0 1meg
+R27 floor 0 1meg
+R28 vfg 0 1meg
+R29 ennc 0 1meg
+R30 released_b 0 1meg
+R31 released 0 1meg
+R32 fine 0 1meg
+R33 fine_b 0 1meg
+R34 ea 0 1meg
+R35 trackb 0 1meg
+R36 track 0 1meg
+R37 coarse_b 0 1meg
+R38 coarse 0 1meg
+R39 enpc 0 1meg
+R40 enpcb 0 1meg
+R41 enncb 0 1meg
+R42 drive_b 0 1meg
+R43 drive 0 1meg
+R44 polb 0 1meg
+R45 eab 0 1meg
+R46 hold_off 0 1meg
+R47 trim_amp_b 0 1meg
+R48 kick_sink 0 1meg
+R49 kick 0 1meg
+R50 enp 0 1meg
+R51 enn 0 1meg
+R52 enpb 0 1meg
+R53 ennb 0 1meg
+R54 waiting 0 1meg
+R55 ramp 0 1meg
+R56 fine_ramp 0 1meg
+R57 trim_drive_b 0 1meg
+R58 settled 0 1meg
+R59 settled_b 0 1meg
+R60 bypass 0 1meg
 
 * error of the selected well
 Bselect select 0 v={v(pol)/v(vdd)}
@@ -57,6 +127,7 @@ Rhold_n vdd holdn 1k
 
 .subckt comparator vdd vss inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done wellp welln holdp holdn
 + gain=100 sense=1 pole1=1e3 pole2=1e6
+Xpre stub_preamp
 Xlat stub_latch
 Xtrm vdd inp inn pol wellp welln holdp holdn stub_trim gain={gain} sense={sense} pole1={pole1} pole2={pole2}
 Rout outp 0 1meg

@@ -26,39 +26,42 @@ SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
 The comparator is drawn (`make layout`) and every awasar row simulates it as extracted from its
 layout, with the other blocks as schematics. "CI" is the `signoff run` of one `.ci/run` on a clean
-clone of commit 4946e2b; `sim` is `signoff sim signoff/awasar.toml BENCH --corner CORNER`. The model
-does not exist yet. Open rows are listed, with their reasons, in `signoff/pending`.
+clone of commit 4946e2b, before the latch was reworked against the drawn wiring; "sim" is `signoff
+sim signoff/awasar.toml BENCH --corner CORNER` on the present core. The model does not exist yet.
+Open rows are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | Result | View | Run |
 |---|---|---|---|---|
 | ramp_typical, worst code error at tt | 1.5 LSB | 1.25 LSB, met | extracted | CI |
-| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 to 1.25 LSB over the six runs, met | extracted | CI |
-| wake_time, release to first valid code | 2 us | 1.3443 to 1.3446 us, met | extracted | CI |
+| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 to 1.25 LSB over the six runs, met; 0.25 LSB at ss_cold without mismatch on the present core | extracted | CI, sim ramp |
+| wake_time, release to first valid code | 2 us | 1.3443 to 1.3446 us, met (1.3446 us at ss_cold on the present core) | extracted | CI, sim ramp |
 | active_power_analog at tt, 25 MS/s | 1.2 mW | 0.587 mW, met | extracted | CI |
 | pd_current at tt, into vdd, vref and vcm | 1 uA | 0.204 uA, met | extracted | CI |
-| offset_trimmed, sigma of 30 samples | 4 mV | not measured: 23 of 90 runs left comp undecided in the search (2.06 mV at tt and 2.38 mV at ff_hot over the runs that resolved) | extracted | CI and sim offset |
-| offset_trimmed_mean (own row) | ±0.5 mV | not measured; -4.18 mV at tt and -3.23 mV at ff_hot over the runs that resolved | extracted | sim offset |
+| offset_trimmed, sigma of 30 samples | 4 mV | 2.34 mV at tt and 2.54 mV at ff_hot, met; at ss_cold one of 30 searches left comp undecided (2.08 mV over the other 29) | extracted | sim offset |
+| offset_trimmed_mean (own row) | ±0.5 mV | 0.558 mV at tt, 0.427 mV at ff_hot, 0.773 mV over 29 at ss_cold | extracted | sim offset |
 | forward_bias | 0.4 V | 0.238 V at worst, met | extracted | CI |
-| loop_stability | 45 deg | 48.1 deg at worst (ff_hot, 1.32 V, 0 C), met | extracted | CI, and CI of `signoff/comparator.toml` |
+| loop_stability | 45 deg | 48.05 deg at worst over 46 of 48 cases; at ff 1.32 V 0 C the bench stops because one ac analysis does not land on the pinned operating point | extracted | sim loop of both configurations |
+| trim_gain_residual (own row), offset/(1 + T) | 0.5 mV | 0.13 mV at worst over the same 46 cases | extracted | sim loop |
+| trim_direction (own row), residual over offset, 5 to 60 mV | 0.5 | 0.153 at tt 1.08 V 0 C, met | extracted | sim trim |
 | trim_residual (own row), ±40 mV at the hold instant | 1 mV | 2.13 mV at worst, 4 of 12 points over (0.82 mV on the schematic) | extracted | CI |
 | bias_startup | 400 ns | 166.7 ns at worst, met | schematic | CI |
-| latch_speed (own row), 0.5 mV | 0.8 ns | 0.71 to 1.21 ns, missed at tt and ss_cold (0.78 ns at worst on the schematic) | extracted | CI |
-| latch_decisions, latch_trip, latch_reset, preamp_settling (own rows) | | missed on the extracted core, see `signoff/pending` | extracted | CI |
+| latch_speed (own row), 0.5 mV | 0.8 ns | 0.777 ns at tt and 0.635 ns at ff_hot, met; 1.248 ns at ss_cold, missed | extracted | sim latch |
+| latch_trip, latch_decisions, latch_undefined, latch_reset (own rows) | ±0.1 mV, 0, 0, 0 | 0 to 0.045 mV and no failed strobe at the three corners, met | extracted | sim latch |
+| preamp_settling (own row) | 0.2 ns | 0.217 ns at tt, 0.281 ns at ss_cold, missed; 0.161 ns at ff_hot | extracted | sim latch |
 | late_decision (own row) | 0 | 0, met | schematic | CI |
 | logic_reset, ready_window, codes_after_window | | 0, 1400 and 0, met | RTL | CI |
-| comparator DRC and LVS | | no violation, 220 devices and 17 ports match | drawn | CI of `signoff/comparator.toml` |
+| comparator DRC and LVS | | no violation, devices and ports match | drawn | CI of `signoff/comparator.toml` |
 | lu_b, wide_metal_spacing (own rows, `tools/layout_rules.py`) | 0 | 0 and 0, met | drawn | CI of `signoff/comparator.toml` |
 | trim_drift at 105 C (stretch) | 1 mV | 0.378 mV at worst, met | extracted | CI |
 | ramp_40msps (stretch) | 1.5 LSB | 0.75 LSB at tt and ff_hot, 255 LSB at ss_cold | extracted | CI |
 | model_sndr, model_agreement | | not built | | |
 | logic_bench, flow rows, active_power_logic | | not built | | |
 
-That CI run ended `SIGNOFF FAIL` for awasar, because the planted polarity fault made the loop bench
-stop with an error rather than print a failing figure, which signoff does not count as a catch. The
-loop bench now prints the finite-gain share of the trim residual, offset/(1 + T), in every case, and
-the fault is judged on that row (trim_gain_residual, at most 0.5 mV). With the fault planted, `signoff
-sim` of the loop bench at tt gave 1.0 to 40.1 mV, and 0.027 to 0.106 mV without it (extracted).
-`signoff/comparator.toml` ended `SIGNOFF PASS`.
+The planted polarity fault is judged on trim_direction (own row), the largest residual over
+injected offset in the trim bench's trims of 5 to 60 mV, at most 0.5. With the fault planted, the
+trim bench at tt 1.08 V 0 C left 133.8 mV after a 40 mV trim (`signoff sim`, extracted). The loop
+bench was not kept as its judge, because with the fault some of its operating points fail outright,
+and a ramp at tt with the fault still gave 1.25 LSB.
 
 The step deck (`benches/step.sp`), which has no row, converts x = 128.25 at full speed and with a
 64 ns clock and reads the DAC and the latch at each strobe. At ss_cold (sim step) both runs gave

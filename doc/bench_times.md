@@ -109,6 +109,7 @@ but adds iterations does not help.
 | clock from a smooth source with no breakpoints (tanh of a sine, 80 ps edges) | 2,057 | 129 s | rejected: fewer points but more iterations |
 | abstol 1e-10, with and without vntol 1e-5 (300 ns) | 3,005 and 2,991 | 67 s and 67 s against 59 s | rejected: the same iterations |
 | chgtol 1e-13 (300 ns) | 1,917 | 52 s against 59 s | rejected: the whole ramp at tt stopped with "timestep too small" at 1.657 us, in the conversions |
+| trtol 14 instead of 7 (`set xtrtol=14`, 300 ns) | 2,502 | 58 s against 59 s | rejected: 5% fewer iterations, no gain |
 
 Within a clock of the wake, a third of the points fall in the 0.3 ns after each clock edge and
 another third at 100 ps spacing over the 0.7 ns after it, while the clock generator's chain (the
@@ -133,14 +134,31 @@ strobe costs about a hundred points at reltol 1e-4.
 | offset deck, reltol 1e-3 (tt, sample 1) | 20.5 s against 40.5 s | -8.16 and -3.694 mV against -8.25 and -3.691 mV |
 | offset deck, reltol 1e-3 (ff_hot, the same ten samples) | 22 s a sample against 34 s | rejected: untrimmed trip points moved by up to 1.7 mV and trimmed ones by up to 1.3 mV, and the trimmed mean from -2.40 to -1.94 mV |
 | offset deck, reltol 1e-5 (ff_hot, samples 1 and 4, which moved most) | 43 s each | within 0.04 mV of 1e-4, so 1e-4 is converged |
+| offset deck, trtol 20 at reltol 1e-4 (ff_hot, samples 1 and 4) | 21 s against 26 s | rejected: sample 1 moved by 0.28 mV |
 | loop deck, first pinned sweep in 2 mV steps instead of 0.5 mV (tt, four points) | 118 s against 140 s | rejected: at ss 1.08 V 0 C the -40 mV case ended on an operating point with a loop gain of -25 dB |
 
 ## Where the budget stands
 
 One `.ci/run` on a clean clone of 4946e2b (comparator extracted, 250 trim clocks) took 39 minutes on
 8 cores and 268 CPU-minutes (16,087 s of user time by `/usr/bin/time` around `.ci/run`), over the
-200 CPU-minute bound. The earlier CI of the schematic with 330 trim clocks added up to about 245
-minutes read off its run folders. The shorter trim cut the ramp's time points by 13%, but the
-run as a whole rose. How much of that comes from the extracted comparator, the third trim loop's
-extra devices and the 400 MHz ramp at ss_cold, which no longer resolves, was not measured. A 2-core machine would need over two hours. This is open and
-listed as `cpu_budget` in `signoff/pending`.
+200 CPU-minute bound. Read off its run folders, the ramp took 111 minutes in ten runs, the offset
+bench 73 in ninety, the trim bench 36 in twelve, the hold bench 22 in three, the two loop benches
+16 in twenty-four, and the latch, pd, bitcells and bias benches 8 together.
+
+For the present decks and core, the same runs add up to about 233 CPU-minutes. This is an
+estimate from single runs of this round, not a measured full run:
+
+| Bench | Runs | One run | Total | Source |
+|---|---|---|---|---|
+| ramp | 10 | about 11 min | 111 min | CI of 4946e2b |
+| offset | 90 | 25 to 29 s | 40 min | `signoff sim` of 30 samples at each corner, loaded machine |
+| trim | 12 | 80 s | 16 min | hand run at ss 1.08 V 105 C |
+| hold | 3 | 335 s | 17 min | hand run at ff 1.32 V 105 C |
+| loop, in both configurations | 24 | about 50 s | 20 min | 12 points in 10.2 CPU-minutes, `signoff sim signoff/comparator.toml loop` |
+| latch | 3 | 1.5 min | 4.5 min | `signoff sim` at ss_cold |
+| polarity fault, trim bench at its 12 points | 12 | 80 s | 16 min | as the trim bench |
+| pd, bitcells, bias, build and tests | | | about 8 min | CI of 4946e2b |
+
+The ramp is half of it, and it is set by the Newton iterations on about 740 transistors at some
+25,000 time points a run. A 2-core machine would need close to two hours. This is open and listed
+as `cpu_budget` in `signoff/pending`.

@@ -108,3 +108,72 @@ solution does not carry the first pinned point either. This is open.
 The layout takes its devices from the schematic at every build, so a new trim netlist needs
 no change to the script unless a new device should sit somewhere other than the rows that
 take the devices no row names.
+
+## Operating point of the loop bench's ac analyses
+
+ngspice computes a new operating point for every ac analysis. It starts from the nodesets and
+the device defaults, not from the sweep that ran before it, and at the pinned point, where the
+error amplifier has about 65 dB of open-loop gain, the loop has other solutions close by. Once
+the latch grounded its isolation nodes in reset, ss 1.32 V 0 C lost one 40 mV case this way
+(error amplifier at -24.7 dB, loop gain -21.8 dB, no crossover). A transient fallback is never
+a usable answer here. The 1e12 H pinning inductor is open in ngspice's pseudo-transient, so the
+fallback returns a well that is off the pin (0.93 V off in that case) while the pin current
+still reads zero.
+
+We now move the nodesets to the swept solution before each ac. After the approach sweep the
+control block reads 95 nodes at the pin voltage, sets their nodeset parameters with alterparam
+and resets, and at the start of the next case it puts the starting values back. The list
+covers the error amplifier, the output and reference stages, the bias generator, both wells,
+and the trim and latch logic. With `.option keepopinfo` every ac keeps its operating point as a
+plot of its own, and the deck stops with an error when the hold, g1 and da differ from the swept
+solution by more than 1 mV in total. Each ac follows a reset directly, so the approach sweeps
+that used to precede the two acs of a case are gone.
+
+The two misses of the 95-node bench were in the sweep, not in the ac. When the first point of
+a sweep needs the transient fallback, the pinning inductor keeps a voltage across it for the
+rest of that sweep. At tt 1.08 V 0 C the approach sweep's last point sat 1.9 mV below the pin
+with 7 nA in it, while the ac, correctly pinned, sat on the pin. The approach is therefore
+followed by ten steps of the same size that end on the pin voltage and start from the approach's
+own solution as nodesets, and the acs and the check use their last point. In a hand run of
+that case the settled point carries 0.02 nA and the ac lands 54 uV from it (margin 58.6 degrees).
+
+| Nodesets at the swept solution | Run (extracted core) | Result |
+|---|---|---|
+| the old 19 | signoff, ss_cold 1.32 V 0 C | -40 mV case lands 0.93 V off after a transient fallback, the other three pass |
+| the old 19, approach sweep repeated before each ac | hand run of that deck, -40 mV only | unchanged, 0.93 V off |
+| 38 (adds amplifier internals), itl1=1000 | same hand run | unchanged |
+| 38, pinning inductor of 1e-12 H (diagnostic) | same hand run | on the pin but on another solution (g1 at 1.09 V against 0.46 V, 0.7 uA in the pin) |
+| all 148 nodes written by wrnodev, as fixed nodesets | same hand run | on the swept solution, no gmin stepping needed |
+| 50 (adds bias generator, wells and tails) | signoff, ss_cold | 1.32 V 0 C passes, 1.08 V 0 C -40 mV lands 0.59 V off |
+| 50, itl1=500 | hand run, ss 1.08 V 0 C, -40 mV | unchanged |
+| 95 (adds trim and latch logic) | signoff, ss_cold | all 16 cases on the swept solution (68 uV at most), worst margin 51.2 degrees |
+| 95 | signoff, tt and ff_hot | tt 1.08 V 0 C -40 mV 17.6 mV off, ff 1.32 V 0 C -1 mV 73 mV off |
+| 95, ten settling steps after the approach (the bench as it stands) | signoff, all three corners | 47 cases pass, ff 1.32 V 0 C -1 mV falls back to the transient operating point in the ac and lands 24 mV off in g1 |
+| 95 as it stands, `.option noopiter` | hand run, ff 1.32 V 0 C, -1 mV | on the swept solution (107 uV), margin 70.6 degrees |
+| 99 (adds the four pin nodes) | hand run, ff 1.32 V 0 C, -1 mV | on the swept solution (41 uV), margin 70.6 degrees |
+| 99 | signoff, tt (stopped before the other corners) | tt 1.32 V 0 C -1 mV lands 0.45 V off, also with noopiter |
+
+The wrnodev route would cover every node, but ngspice cannot add nodesets to a loaded circuit,
+and sourcing a second deck from the control block needs a netlist without its control block,
+which signoff does not write. The list is therefore fixed. A node that the loop depends on and
+that is added to the trim, latch or bias must be added to it, and to `tests/cases/loop_stub.sp`,
+because ngspice rejects a `.nodeset` line with a parameter value on a node that it cannot find.
+
+With the bench as it stands, `signoff sim signoff/comparator.toml loop --corner tt,ss_cold,ff_hot
+-j 2` on the extracted core gives these results. Hand runs of the same decks with the log kept
+in order (tt and ss_cold at 1.08 V and 1.32 V, 0 C) put every transient fallback in the first
+point of a coarse or approach sweep, never in an ac. At ff 1.32 V 0 C one of the two is the
+failing ac.
+
+| Corner | Cases with a margin | Worst margin (degrees) | Largest operating point difference | Transient fallbacks in the log |
+|---|---|---|---|---|
+| tt | 16 of 16 | 50.1 (1.32 V 0 C) | 83 uV | 3 |
+| ss_cold | 16 of 16 | 51.2 (1.32 V 0 C) | 114 uV | 3 |
+| ff_hot | 14 of 16 | 48.1 (1.32 V 0 C) | 106 uV, and 24 mV in the failing case | 2 |
+
+The two missing ff_hot cases are the -1 mV case, which stops the run, and the -40 mV case after
+it, which is not reached. This is open. Every change to the nodesets so far has moved a single
+failing case between points rather than removed it, so the remaining cases most likely converge
+by luck as well, though the check now catches a miss. The next step
+would be nodesets on every node, which needs a netlist of the node names that holds for both the
+schematic and the extracted core.

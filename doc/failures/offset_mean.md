@@ -109,8 +109,28 @@ gave -0.71 mV, in line with reltol 1e-4 (-0.75 mV) and with the loop's own view 
 instant (avp - avn = 2.46 mV, which is 0.76 mV at the input). The latch idles for about 1 us
 before either search, and ga and gb float while it does. A result of exactly ±0.0007 mV
 (untrimmed) or ±0.0002 mV (trimmed) in a mismatch sample is this fault. The runs above have one
-at tt before the fix, and two at tt and three at ff_hot after it. It is open, and it belongs
-with the floating ga and gb of `layout.md`.
+at tt before the fix, and two at tt and three at ff_hot after it.
+
+XR3 and XR4 now ground ga and gb in reset (`doc/failures/latch.md`). With them, and with the
+searches of ten steps, the fault leaves ±0.016 mV. Over 30 samples a corner (`signoff sim
+signoff/awasar.toml offset --corner X`, extracted) no sample at tt or ff_hot ends there, and one
+at ss_cold does (sample 10, +0.016 mV after the trim), so it may remain at ss_cold, where the
+latch is slowest.
+
+## Present layout
+
+With the tail between XM1 and XM2 and XR3 and XR4 in the latch, the same 30 seeds give:
+
+| Corner | Resolved | Untrimmed mean, sigma (mV) | Trimmed mean, sigma (mV) | pol = 1 |
+|---|---|---|---|---|
+| tt | 30 of 30 | 1.45, 4.45 | 0.558, 2.34 | 33% |
+| ss_cold | 29 of 30 | 1.95, 3.30 | 0.773, 2.08 | 31% |
+| ff_hot | 30 of 30 | 1.52, 5.76 | 0.427, 2.54 | 43% |
+
+The trimmed mean is within 0.5 mV at ff_hot and just outside it at tt. The untrimmed mean is now
+positive by 1.5 to 2 mV, although the latch bench without mismatch puts the trip point within
+0.05 mV of zero, so a term that appears only with mismatch is left, and the trim removes most
+of it. It is not located yet.
 
 ## Search tolerance
 
