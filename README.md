@@ -26,24 +26,24 @@ SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
 The comparator is drawn (`make layout`) and every awasar row simulates it as extracted from its
 layout, with the other blocks as schematics. "CI" is the `signoff run` of one `.ci/run` on a clean
-clone of commit 4946e2b, before the latch was reworked against the drawn wiring; "sim" is `signoff
-sim signoff/awasar.toml BENCH --corner CORNER` on the present core. The model does not exist yet.
-Open rows are listed, with their reasons, in `signoff/pending`.
+clone of commit 7dafee1, whose circuits and decks are the present ones; "sim" is `signoff sim
+signoff/awasar.toml BENCH --corner CORNER` on the same core. The model does not exist yet. Open rows
+are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | Result | View | Run |
 |---|---|---|---|---|
-| ramp_typical, worst code error at tt | 1.5 LSB | 1.25 LSB, met | extracted | CI |
-| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 to 1.25 LSB over the six runs, met; 0.25 LSB at ss_cold without mismatch on the present core | extracted | CI, sim ramp |
-| wake_time, release to first valid code | 2 us | 1.3443 to 1.3446 us, met (1.3446 us at ss_cold on the present core) | extracted | CI, sim ramp |
-| active_power_analog at tt, 25 MS/s | 1.2 mW | 0.587 mW, met | extracted | CI |
-| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.204 uA, met | extracted | CI |
-| offset_trimmed, sigma of 30 samples | 4 mV | 2.34 mV at tt and 2.54 mV at ff_hot, met; at ss_cold one of 30 searches left comp undecided (2.08 mV over the other 29) | extracted | sim offset |
-| offset_trimmed_mean (own row) | ±0.5 mV | 0.558 mV at tt, 0.427 mV at ff_hot, 0.773 mV over 29 at ss_cold | extracted | sim offset |
-| forward_bias | 0.4 V | 0.238 V at worst, met | extracted | CI |
+| ramp_typical, worst code error at tt | 1.5 LSB | 0.25 LSB, met | extracted | CI |
+| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 LSB in five of the six runs; ff_hot sample 1 stopped with "timestep too small" | extracted | CI |
+| wake_time, release to first valid code | 2 us | 1.3444 to 1.3446 us in the same five runs | extracted | CI |
+| active_power_analog at tt, 25 MS/s | 1.2 mW | 0.588 mW, met | extracted | CI |
+| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.206 uA, met | extracted | CI |
+| offset_trimmed, sigma of 30 samples | 4 mV | 2.34 mV at tt and 2.54 mV at ff_hot; at ss_cold one of 30 searches left comp undecided (2.08 mV over the other 29) | extracted | CI and sim offset |
+| offset_trimmed_mean (own row) | ±0.5 mV | 0.558 mV at tt, 0.427 mV at ff_hot, 0.773 mV over 29 at ss_cold | extracted | CI and sim offset |
+| forward_bias | 0.4 V | 0.239 V at worst, met | extracted | CI |
 | loop_stability | 45 deg | 48.05 deg at worst over 46 of 48 cases; at ff 1.32 V 0 C the bench stops because one ac analysis does not land on the pinned operating point | extracted | sim loop of both configurations |
 | trim_gain_residual (own row), offset/(1 + T) | 0.5 mV | 0.13 mV at worst over the same 46 cases | extracted | sim loop |
-| trim_direction (own row), residual over offset, 5 to 60 mV | 0.5 | 0.153 at tt 1.08 V 0 C, met | extracted | sim trim |
-| trim_residual (own row), ±40 mV at the hold instant | 1 mV | 2.13 mV at worst, 4 of 12 points over (0.82 mV on the schematic) | extracted | CI |
+| trim_direction (own row), residual over offset, 5 to 60 mV | 0.5 | 0.205 at worst, met | extracted | CI |
+| trim_residual (own row), ±40 mV at the hold instant | 1 mV | 2.15 mV at worst (ss_cold 1.08 V 105 C), missed (0.82 mV on the schematic) | extracted | CI |
 | bias_startup | 400 ns | 166.7 ns at worst, met | schematic | CI |
 | latch_speed (own row), 0.5 mV | 0.8 ns | 0.777 ns at tt and 0.635 ns at ff_hot, met; 1.248 ns at ss_cold, missed | extracted | sim latch |
 | latch_trip, latch_decisions, latch_undefined, latch_reset (own rows) | ±0.1 mV, 0, 0, 0 | 0 to 0.045 mV and no failed strobe at the three corners, met | extracted | sim latch |
@@ -52,8 +52,8 @@ Open rows are listed, with their reasons, in `signoff/pending`.
 | logic_reset, ready_window, codes_after_window | | 0, 1400 and 0, met | RTL | CI |
 | comparator DRC and LVS | | no violation, devices and ports match | drawn | CI of `signoff/comparator.toml` |
 | lu_b, wide_metal_spacing (own rows, `tools/layout_rules.py`) | 0 | 0 and 0, met | drawn | CI of `signoff/comparator.toml` |
-| trim_drift at 105 C (stretch) | 1 mV | 0.378 mV at worst, met | extracted | CI |
-| ramp_40msps (stretch) | 1.5 LSB | 0.75 LSB at tt and ff_hot, 255 LSB at ss_cold | extracted | CI |
+| trim_drift at 105 C (stretch) | 1 mV | 0.372 mV at worst, met | extracted | CI |
+| ramp_40msps (stretch) | 1.5 LSB | 0.25 LSB at tt and ff_hot, 8.25 LSB at ss_cold | extracted | CI |
 | model_sndr, model_agreement | | not built | | |
 | logic_bench, flow rows, active_power_logic | | not built | | |
 

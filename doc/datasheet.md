@@ -62,7 +62,7 @@ code 1.3445 us after pd fell at ss_cold with no mismatch (`signoff sim signoff/a
 The trim bench injects an offset in series with one input and trims it, at vdd 1.08 and 1.32 V and at
 0 and 105 C, with the controller's 250 trim clocks (`signoff sim signoff/awasar.toml trim --corner
 X`). On the schematic, ±40 mV ends within 0.82 mV at every point, and with no offset the residual is
-within 0.05 mV. On the extracted core the largest residual within ±40 mV is 2.13 mV (ss_cold,
+within 0.05 mV. On the extracted core the largest residual within ±40 mV is 2.15 mV (ss_cold,
 1.08 V, 105 C), and 4 of the 12 points are over 1 mV. ±60 mV is beyond reach at ff 1.08 V 105 C
 (4.6 mV left on the schematic). The largest source-to-well forward bias over every case was
 0.238 V on the extracted core (ss_cold, 1.08 V, 0 C), against the 0.4 V row. The full tables are in
@@ -81,29 +81,30 @@ of the macro is not drawn. Its schematic holds about 0.0051 mm² of cmim outside
 ## Results
 
 The comparator rows below are on the core as extracted from its layout, with the other blocks as
-schematics. "CI" is the `signoff run` of one `.ci/run` on a clean clone of 4946e2b, before the
-latch was reworked against the drawn wiring, and "sim" is `signoff sim signoff/awasar.toml BENCH
---corner CORNER` on the present core. Worst values over the points and samples each row names.
+schematics. "CI" is the `signoff run` of one `.ci/run` on a clean clone of 7dafee1, whose circuits
+and decks are the present ones, and "sim" is `signoff sim signoff/awasar.toml BENCH --corner
+CORNER` on the same core. Worst values over the points and samples each row names.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Ramp, worst code error, 16 points, two mismatch samples | 1.5 LSB | 1.25 and 0.25 | 1.25 and 0.75 | 1.25 and 0.25 | CI |
-| Ramp, no mismatch, present core | 1.5 LSB | | 0.25 | | sim ramp |
+| Ramp, worst code error, 16 points, two mismatch samples | 1.5 LSB | 0.25 and 0.25 | 0.25 and 0.25 | 0.25 (sample 2; sample 1 stopped) | CI |
+| Ramp, no mismatch | 1.5 LSB | 0.25 | | | CI |
 | Wake, pd release to first valid code | 2 us | 1.3444 us | 1.3446 us | 1.3444 us | CI |
-| Active power at 25 MS/s, transistors | 1.2 mW | 0.587 mW | 0.418 mW | 0.991 mW | CI (tt is the row) |
-| Power-down current into vdd, vref and vcm | 1 uA | 0.204 uA | | | CI |
+| Active power at 25 MS/s, transistors | 1.2 mW | 0.588 mW | 0.420 mW | 0.990 mW | CI (tt is the row) |
+| Power-down current into vdd, vref and vcm | 1 uA | 0.206 uA | | | CI |
 | Offset after trim, sigma of 30 samples | 4 mV | 2.34 mV | 2.08 mV (29 of 30 resolve) | 2.54 mV | sim offset |
 | Offset after trim, mean of 30 samples | ±0.5 mV (own row) | 0.558 mV | 0.773 mV (29) | 0.427 mV | sim offset |
 | Offset before trim, sigma of 30 samples | printed | 4.45 mV | 3.30 mV (29) | 5.76 mV | sim offset |
-| Forward bias of the input pair, worst | 0.4 V | | 0.238 V | | CI |
+| Forward bias of the input pair, worst | 0.4 V | | 0.239 V | | CI |
 | Trim-loop phase margin, worst over 46 of 48 cases | 45 deg | 50.1 deg | 51.2 deg | 48.05 deg | sim loop |
 | Latch, strobe to done at 0.5 mV | 0.8 ns (own row) | 0.777 ns | 1.248 ns | 0.635 ns | sim latch |
 | Comparator trip point, no mismatch | ±0.1 mV (own row) | 0 mV | 0.045 mV | −0.05 mV | sim latch |
 | Preamplifier gain | 2.7 to 3.5 (own row) | 3.25 | 3.25 | 3.01 | sim latch |
 | Preamplifier time constant | 0.2 ns (own row) | 0.217 ns | 0.281 ns | 0.161 ns | sim latch |
-| Held-trim drift in 10 us at 105 C | 1 mV (stretch) | | | 0.378 mV at worst | CI |
+| Held-trim drift in 10 us at 105 C | 1 mV (stretch) | | | 0.372 mV at worst | CI |
 
 At ss_cold the latch takes 1.25 ns for 0.5 mV on the extracted core, against 0.75 ns on the
-schematic, and one of the 30 offset searches there left comp undecided. The drawn wiring on the
-latch's regenerative nodes and clock is the cause, and these rows are open in
+schematic, because of the drawn wiring on its regenerative nodes and clock, and one of the 30
+offset searches there left comp undecided. One ramp run, mismatch sample 1 at ff_hot, stopped in
+its conversions with "timestep too small", and its cause is not found yet. These rows are open in
 `signoff/pending`. The schematic's own figures are in `doc/failures/`.

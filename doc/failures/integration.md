@@ -96,3 +96,12 @@ over a microsecond, and the loose tolerance lets that charge drift. The deck now
 1e-4, where every one of the 90 samples gave a value (about 35 s each), and the 1e-5 rerun of two
 samples agreed within 0.05 mV. The whole-circuit ramp still runs at 1e-3. Its codes have been
 compared with and without the speed options, but not at a tighter tolerance.
+
+## Ramp stopped at ff_hot, mismatch sample 1
+
+With the reworked latch, the clean-clone CI of 7dafee1 ran every ramp but one to its end. Mismatch
+sample 1 at ff_hot stopped in the conversions with "timestep too small" at 1.4726 us, after 15,908
+time points, and the OSDI model of two of the comparator's rhigh resistors warned that their
+voltage exceeded its vmax just before. The other five mismatch runs and the runs without
+mismatch at all three corners converted. The cause is not found yet, and the run counts as a
+failed run of the ramp and wake rows, which `signoff/pending` lists.
