@@ -139,26 +139,21 @@ strobe costs about a hundred points at reltol 1e-4.
 
 ## Where the budget stands
 
-One `.ci/run` on a clean clone of 4946e2b (comparator extracted, 250 trim clocks) took 39 minutes on
-8 cores and 268 CPU-minutes (16,087 s of user time by `/usr/bin/time` around `.ci/run`), over the
-200 CPU-minute bound. Read off its run folders, the ramp took 111 minutes in ten runs, the offset
-bench 73 in ninety, the trim bench 36 in twelve, the hold bench 22 in three, the two loop benches
-16 in twenty-four, and the latch, pd, bitcells and bias benches 8 together.
+One `.ci/run` on a clean clone of 7dafee1, with the present circuits and decks, took 38 minutes on
+8 cores and 213 CPU-minutes (12,794 s of user time by `/usr/bin/time` around `.ci/run`), over the
+200 CPU-minute bound. The CI of 4946e2b had taken 268. Read off the run folders of 7dafee1:
 
-For the present decks and core, the same runs add up to about 233 CPU-minutes. This is an
-estimate from single runs of this round, not a measured full run:
+| Bench | Runs | Minutes | Before (4946e2b) |
+|---|---|---|---|
+| ramp | 10 | 94.5 | 111 |
+| offset | 90 | 42.7 | 73 |
+| trim | 12 | 15.9 | 36 |
+| hold | 3 | 15.6 | 22 |
+| polarity fault, trim bench at its 12 points | 12 | 15.4 | 1 (loop bench) |
+| loop, awasar and comparator | 24 | 19.7 | 16 |
+| latch | 3 | 4.2 | 3 |
+| pd, bitcells, bias and the logic | 17 | 4.5 | 5 |
 
-| Bench | Runs | One run | Total | Source |
-|---|---|---|---|---|
-| ramp | 10 | about 11 min | 111 min | CI of 4946e2b |
-| offset | 90 | 25 to 29 s | 40 min | `signoff sim` of 30 samples at each corner, loaded machine |
-| trim | 12 | 80 s | 16 min | hand run at ss 1.08 V 105 C |
-| hold | 3 | 335 s | 17 min | hand run at ff 1.32 V 105 C |
-| loop, in both configurations | 24 | about 50 s | 20 min | 12 points in 10.2 CPU-minutes, `signoff sim signoff/comparator.toml loop` |
-| latch | 3 | 1.5 min | 4.5 min | `signoff sim` at ss_cold |
-| polarity fault, trim bench at its 12 points | 12 | 80 s | 16 min | as the trim bench |
-| pd, bitcells, bias, build and tests | | | about 8 min | CI of 4946e2b |
-
-The ramp is half of it, and it is set by the Newton iterations on about 740 transistors at some
-25,000 time points a run. A 2-core machine would need close to two hours. This is open and listed
-as `cpu_budget` in `signoff/pending`.
+The ramp is close to half of it, and it is set by the Newton iterations on about 740 transistors
+at some 25,000 time points a run. A 2-core machine would need close to two hours. This is open
+and listed as `cpu_budget` in `signoff/pending`.
