@@ -1,4 +1,4 @@
-# awasar controller: co-simulation library, gate netlist and reset test
+# awasar controller: co-simulation library, gate netlist, reset test and logic bench
 
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -9,7 +9,7 @@ RTL := rtl/sar_ctrl.sv
 COSIM := build/cosim/sar_cosim.so
 SYNTH := build/synth/sar_ctrl.v build/synth/sar_ctrl.spice
 
-.PHONY: all synth reset-test crossings clean layout
+.PHONY: all synth reset-test logic-test crossings clean layout
 
 all: $(COSIM) synth layout
 
@@ -51,6 +51,20 @@ reset-test: build/reset/controller_reset.vvp
 build/reset/controller_reset.vvp: tests/controller_reset_tb.sv $(RTL)
 	mkdir -p build/reset
 	iverilog -g2012 -o $@ tests/controller_reset_tb.sv $(RTL)
+
+# Reset test, then the self-checking bench against its reference model
+logic-test: build/reset/controller_reset.vvp build/logic/controller_tb.vvp
+	vvp -n build/reset/controller_reset.vvp
+	vvp -n build/logic/controller_tb.vvp
+
+build/logic/controller_tb.vvp: tests/controller_tb.sv $(RTL)
+	mkdir -p build/logic
+	iverilog -g2012 -s controller_tb -o $@ tests/controller_tb.sv $(RTL)
+
+# Controller through the stock OpenROAD flow, outside all
+.PHONY: flow
+flow:
+	python3 flow/run.py
 
 # Shortest bench of each block at the crossings of the ranges, outside CI
 crossings: all

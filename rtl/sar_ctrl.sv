@@ -5,7 +5,8 @@
 // that end on the falling edge in the middle of the second clock, then 8
 // decisions under a one-hot pointer. The bit cells hold the decisions, so the
 // output register only loads on the edge after the last decision and marks it
-// with valid. Only the sequencer flops see every clock once converting.
+// with valid. Only the conversion sequencer's flops see every clock once
+// converting.
 
 module sar_ctrl #(
     parameter int BIAS_CYCLES = 64,
@@ -124,29 +125,21 @@ module sar_ctrl #(
 
     assign sample = track | track_late;
 
-    // Sequencer
-    always_ff @(posedge clk or posedge reset)
+    // Wake sequencer. Its flops change only in the wake and on the last decision,
+    // so they run on the gated wake clock.
+    always_ff @(posedge wake_clock or posedge reset)
         if (reset) begin
             state <= BIAS;
-            track <= 1'b1;
-            strobe_en <= 1'b0;
-            ptr <= '0;
             trim_amp <= 1'b0;
             trim_drive <= 1'b0;
-            valid <= 1'b0;
             ready <= 1'b0;
-        end else begin
-            valid <= last_decision;
+        end else
             case (state)
                 BIAS:
-                    if (count_last) begin
-                        state <= DETECT;
-                        strobe_en <= 1'b1;
-                    end
+                    if (count_last) state <= DETECT;
                 DETECT:
                     if (count_last) begin
                         state <= TRIM;
-                        strobe_en <= 1'b0;
                         trim_amp <= 1'b1;
                         trim_drive <= 1'b1;
                     end
@@ -165,6 +158,28 @@ module sar_ctrl #(
                         trim_amp <= 1'b0;
                     end
                 CONVERT:
+                    if (last_decision && count_last) begin
+                        state <= STOPPED;
+                        ready <= 1'b0;
+                    end
+                default: ;
+            endcase
+
+    // Conversion sequencer
+    always_ff @(posedge clk or posedge reset)
+        if (reset) begin
+            track <= 1'b1;
+            strobe_en <= 1'b0;
+            ptr <= '0;
+            valid <= 1'b0;
+        end else begin
+            valid <= last_decision;
+            case (state)
+                BIAS:
+                    if (count_last) strobe_en <= 1'b1;
+                DETECT:
+                    if (count_last) strobe_en <= 1'b0;
+                CONVERT:
                     if (track) begin
                         track <= 1'b0;
                         ptr <= 8'b1000_0000;
@@ -174,10 +189,6 @@ module sar_ctrl #(
                         track <= 1'b1;
                         strobe_en <= 1'b0;
                         ptr <= '0;
-                        if (count_last) begin
-                            state <= STOPPED;
-                            ready <= 1'b0;
-                        end
                     end else begin
                         ptr <= ptr >> 1;
                     end
