@@ -2,10 +2,12 @@
 
 * switches, scaled by the plate weight k in units
 * The sampling gate is worst near 0.5 to 0.55 V at ss 1.08 V 0 C, where the NMOS and the PMOS
-* are both near threshold and conduct about equally a micron, so both get the same width.
+* are both near threshold and conduct about equally a micron, so both get the same width. Its
+* resistance there sets the model's distortion of a near-Nyquist sine, so both are twice the
+* width that DC settling alone needs.
 .subckt cdac_sample_gate bottom vin on on_b well vss k=1
-XMN bottom on vin vss sg13_lv_nmos w={max(0.6u, k*0.6u)} l=0.13u ng={max(1, floor(k/4))} $ 0.6 um a unit
-XMP bottom on_b vin well sg13_lv_pmos w={max(0.6u, k*0.6u)} l=0.13u ng={max(1, floor(k/4))} $ 0.6 um a unit
+XMN bottom on vin vss sg13_lv_nmos w={max(1.2u, k*1.2u)} l=0.13u ng={max(1, floor(k/2))} $ 1.2 um a unit
+XMP bottom on_b vin well sg13_lv_pmos w={max(1.2u, k*1.2u)} l=0.13u ng={max(1, floor(k/2))} $ 1.2 um a unit
 .ends cdac_sample_gate
 
 .subckt cdac_ref_gate bottom vref on on_b well vss k=1

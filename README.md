@@ -26,17 +26,19 @@ SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
 The comparator is drawn (`make layout`) and every awasar row simulates it as extracted from its
 layout, with the other blocks as schematics. "CI" is the `signoff run` of one `.ci/run` on a clean
-clone of commit 7dafee1, whose circuits and decks are the present ones; "sim" is `signoff sim
-signoff/awasar.toml BENCH --corner CORNER` on the same core. The model does not exist yet. Open rows
-are listed, with their reasons, in `signoff/pending`.
+clone of 7dafee1, whose comparator, trim loop and decks are the present ones. Since then the DAC's
+sampling gates have doubled in width and the controller's wake flops moved to the gated wake clock,
+so the rows that these touch were run again with `signoff sim signoff/awasar.toml BENCH --corner
+CORNER` ("sim") on the present circuits. Open rows are listed, with their reasons, in
+`signoff/pending`.
 
 | Row | Limit | Result | View | Run |
 |---|---|---|---|---|
-| ramp_typical, worst code error at tt | 1.5 LSB | 0.25 LSB, met | extracted | CI |
-| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 LSB in five of the six runs; ff_hot sample 1 stopped with "timestep too small" | extracted | CI |
-| wake_time, release to first valid code | 2 us | 1.3444 to 1.3446 us in the same five runs | extracted | CI |
-| active_power_analog at tt, 25 MS/s | 1.2 mW | 0.588 mW, met | extracted | CI |
-| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.206 uA, met | extracted | CI |
+| ramp_typical, worst code error at tt | 1.5 LSB | 0.25 LSB, met | extracted | sim ramp, tt |
+| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 LSB in five of the six runs; ff_hot sample 1 stopped with "timestep too small" at 1.4165 us | extracted | sim ramp at each corner |
+| wake_time, release to first valid code | 2 us | 1.3444 to 1.3446 us in the same five runs | extracted | sim ramp at each corner |
+| active_power_analog at tt, 25 MS/s | 1.2 mW | 0.611 mW, met | extracted | ramp of sim agreement, tt |
+| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.205 uA, met | extracted | sim pd |
 | offset_trimmed, sigma of 30 samples | 4 mV | 2.34 mV at tt and 2.54 mV at ff_hot; at ss_cold one of 30 searches left comp undecided (2.08 mV over the other 29) | extracted | CI and sim offset |
 | offset_trimmed_mean (own row) | ±0.5 mV | 0.558 mV at tt, 0.427 mV at ff_hot, 0.773 mV over 29 at ss_cold | extracted | CI and sim offset |
 | forward_bias | 0.4 V | 0.239 V at worst, met | extracted | CI |
@@ -53,9 +55,20 @@ are listed, with their reasons, in `signoff/pending`.
 | comparator DRC and LVS | | no violation, devices and ports match | drawn | CI of `signoff/comparator.toml` |
 | lu_b, wide_metal_spacing (own rows, `tools/layout_rules.py`) | 0 | 0 and 0, met | drawn | CI of `signoff/comparator.toml` |
 | trim_drift at 105 C (stretch) | 1 mV | 0.372 mV at worst, met | extracted | CI |
-| ramp_40msps (stretch) | 1.5 LSB | 0.25 LSB at tt and ff_hot, 8.25 LSB at ss_cold | extracted | CI |
-| model_sndr, model_agreement | | not built | | |
-| logic_bench, flow rows, active_power_logic | | not built | | |
+| ramp_40msps (stretch) | 1.5 LSB | 0.25 LSB at tt and ff_hot, 8.25 LSB at ss_cold, with the first cut's sampling gates | extracted | CI of 7dafee1 |
+| model_sndr, near-Nyquist full-scale sine | 46 dB | 49.58 dB at tt, 47.89 dB at ss_cold, 49.51 dB at ff_hot | model, from block simulations on the extracted core | sim model |
+| model_agreement, 16-point ramp, model against transistors | 1 LSB | 0 LSB at tt and ss_cold, 1 LSB at ff_hot | model and extracted | sim agreement |
+| logic_bench, controller against its reference model | 0 | 0 failures in 180 wakes, met | RTL | sim logic |
+| flow_violations, flow_setup_slack (slow), flow_hold_slack (fast) | 0, 0 ns, 0 ns | 0, 0.4935 ns, 0.0755 ns, met | routed | sim flow |
+| active_power_logic, 25 MS/s at typical | 1.2 mW | 0.458 mW, met | routed, gate-level activity | sim flow |
+| active_power_mw (goal), analog plus logic | 1.2 mW | 1.069 mW, met | extracted and routed | sim agreement and sim flow |
+
+The model's SNDR at ss_cold was 44.87 dB with the first cut's sampling gates, whose resistance
+near 0.55 V distorted the sine (`doc/failures/model.md`). The gates are now twice as wide, which
+the ramp at ss_cold took without a change of code (0.25 LSB). At ff_hot with no mismatch the
+transistor ramp gives codes one below floor(x) for x = 32.25 to 112.25, with the old gates as with
+the new ones, and the model does not, so the agreement there is 1 LSB. That ramp used to stop with
+"timestep too small" at 1.95 us with the old gates and now finishes.
 
 The planted polarity fault is judged on trim_direction (own row), the largest residual over
 injected offset in the trim bench's trims of 5 to 60 mV, at most 0.5. With the fault planted, the
@@ -74,8 +87,9 @@ runs each block's shortest bench at the crossings of the ranges into `doc/crossi
 The project needs the sign-off command `signoff`, which judges every row of the specification. Only a
 run whose last line is SIGNOFF PASS is signed off. Until then its last line is SIGNOFF OPEN, and
 `signoff/pending` lists what is still open. It also needs ngspice 45 with d_cosim, Verilator, Yosys
-with read_slang, Icarus Verilog, Magic, netgen, Python 3 with pytest and the klayout module, and the
-IHP SG13G2 PDK in `$PDK_ROOT`.
+with read_slang, Icarus Verilog, Magic, netgen, OpenROAD with the OpenROAD flow scripts in
+`$FLOW_HOME`, Python 3 with numpy, pytest and the klayout module, and the IHP SG13G2 PDK in
+`$PDK_ROOT`. The plots in `doc/` are drawn with matplotlib, which CI does not need.
 
 ## Commands
 
@@ -83,6 +97,23 @@ Build the controller's co-simulation library and gate netlist, then run one wake
 at the typical corner, which prints every code (`--at fclk=2.5e8` keeps the 400 MHz stretch point out):
 
     make all && signoff sim signoff/awasar.toml ramp --corner tt --samples 0 --at fclk=2.5e8
+
+Run the model at one corner. Its bench first simulates the blocks that give it its parameters (unit
+capacitor, sampling gates, comparator noise, settling at the first strobe and the trim's residual),
+then prints SNDR, ENOB, SFDR, DNL and INL. The agreement bench adds the ramp deck and compares codes:
+
+    signoff sim signoff/awasar.toml model --corner ss_cold
+    signoff sim signoff/awasar.toml agreement --corner tt
+    python3 -m model tests/cases/model_typical.json
+
+Run the controller's bench and the OpenROAD flow (about 2 CPU-minutes):
+
+    make logic-test
+    make flow
+
+Draw the datasheet's plots from a `signoff run` (or point them at `signoff sim` folders):
+
+    python3 tools/plots.py
 
 Run the project's own tests (CI runs these after `signoff run`):
 
@@ -97,9 +128,11 @@ runs the tests and prints the open items.
 |---|---|
 | `cells/` | one subcircuit a file: `comparator` (with its preamplifier, latch and trim loop), `cdac` (with its generated unit-capacitor array), `bias`, `clkgen`, and `adc`, the top level |
 | `rtl/` | the controller and its co-simulation wrapper |
+| `model/` | the Python model of a conversion, its block decks and the model and agreement benches |
+| `flow/` | the OpenROAD flow set-up of the controller, its activity bench and the script that reads its figures |
 | `benches/` | ngspice decks, one for each transistor row |
 | `layout/` | the Magic script that draws the comparator core, and the GDS post-processing |
-| `tools/` | the layout rule script (LU.b and wide-metal spacing), the ramp's measurement script, the converter of the controller's gate netlist to SPICE, the generator of the DAC array and the crossings runner |
+| `tools/` | the layout rule script (LU.b and wide-metal spacing), the ramp's measurement script, the converter of the controller's gate netlist to SPICE, the generator of the DAC array, the crossings runner and the datasheet's plots |
 | `signoff/` | the configuration, the copied limits and the pending list |
-| `tests/` | tests of the scripts, the Icarus reset bench and the planted faults in `tests/faults/` |
+| `tests/` | tests of the scripts and the model, the controller's Icarus reset test and self-checking bench, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, review table and notes on design failures |

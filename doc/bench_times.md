@@ -22,7 +22,10 @@ same deck.
 | step, DAC and comparator, two conversions | not run (no row) | 16.1 min (sim) | | none |
 | bias, start-up | 12 | under 0.1 min | | 0.2 min |
 | pd, controller netlist included | 1 (tt) | | about 4 min (first cut) | 1 min |
-| logic, Icarus | 1 | | seconds | none |
+| logic, Icarus reset test and self-checking bench | 1 | | 7 s (sim) | none |
+| model, block decks and the model | 3, and 3 more in the sampling-gate fault | 0.9 min (user, hand run of `python3 -m model.bench`) | | 3 min |
+| agreement, block decks, the ramp deck and the model | 3 | | 20.8 min (user, `/usr/bin/time` around sim agreement) | 11 min |
+| flow, OpenROAD flow, gate-level activity and power | 1 | | 2.0 min (user and system, sim flow) | 10 min with the logic |
 
 ## What was measured on the ramp
 

@@ -2,13 +2,17 @@
 
 awasar converts a differential input of ±0.6 V into an 8-bit offset-binary code at 25 MS/s from a
 250 MHz clock, in IHP SG13G2 at 1.2 V. Each conversion takes 10 clocks: 2 to sample and 8 to decide.
-The macro sleeps while pd is high. After pd falls it wakes the bias, lets the comparator trim its own
-offset by pulling down the n-well of the weaker input device, holds that well on a capacitor, and then
-converts back to back with ready high.
+The macro sleeps while pd is high and needs no stored calibration. After pd falls it starts its
+bias, lets the comparator trim its own offset by pulling down the n-well of the weaker input device,
+holds that well on a capacitor and then converts back to back with ready high.
 
-Every figure below names the run that made it. "Schematic" means the hand-written SPICE with estimated
-wire loads, simulated with `signoff sim signoff/awasar.toml BENCH`. Nothing is drawn or extracted yet,
-and the Python model does not exist yet.
+Every figure below names the run that made it and says whether it comes from the model, the
+schematic or an extracted layout. The comparator core is drawn and simulated as extracted from its
+layout. The DAC, bias and clock generator are schematics with estimated wire loads, and the
+controller is its RTL (co-simulated in ngspice) or its routed netlist. "sim BENCH" means `signoff
+sim signoff/awasar.toml BENCH --corner CORNER` on the present circuits, and "CI of 7dafee1" the
+`signoff run` of a clean-clone CI of that commit, whose comparator and trim loop are the present
+ones. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 105 C).
 
 ## Ports
 
@@ -26,21 +30,22 @@ and the Python model does not exist yet.
 
 ## Rules of use
 
-- pd must be high while vdd ramps up, so that the controller is reset and both wells are charged to vdd.
-  In power-down the top plates sit at vcm and every bottom plate at vss, so vref and vcm should stay
-  connected.
-- After pd falls, the first valid code comes about 1.34 us later (below). Codes before ready are not given.
+- pd must be high while vdd ramps up, so that the controller is reset and both wells are charged to
+  vdd. In power-down the top plates sit at vcm and every bottom plate at vss, so vref and vcm should
+  stay connected.
+- The inputs are sampled on the capacitor arrays (2.2 pF a side) through the sampling gates. The
+  benches drive each input through 100 ohm, and the figures below assume that source.
+- After pd falls, the first valid code comes 1.344 us later. Codes before ready are not given.
 - The held trim stays within 0.5 mV of its trimmed value for about 1400 clocks at 1.32 V and 105 C,
   so ready falls 1400 clocks after it rose and the conversions stop. The macro must then be woken
   again (pd high, then low).
 - The ideal transfer is code = floor(x) with x = (vinp − vinn + 0.6 V)/LSB, so the code changes from
-  k − 1 to k at x = k.
+  k − 1 to k at x = k. data is valid from the clock edge that raises valid until the next load.
 
 ## Wake timing
 
-The controller counts the wake in clocks. The times are from `signoff sim signoff/awasar.toml
-ctrl_smoke --corner tt`, which runs the co-simulated controller alone, and are measured from pd falling
-at the pin.
+The controller counts the wake in clocks. The times come from sim ctrl_smoke at tt, which runs the
+co-simulated controller alone, and are measured from pd falling at the pin.
 
 | Step | Clocks | Ends after pd falls | What happens |
 |---|---|---|---|
@@ -51,60 +56,113 @@ at the pin.
 | hold | 2 | 1302 ns | output stages off, then the amplifier one clock later |
 | first code | 10 | 1342 ns | ready rises with the first sample clock; valid marks the first code |
 
-Each conversion tracks the inputs for 1.5 clocks, from the rising edge that starts it to the falling
-edge in the middle of its second clock, and then decides one bit a clock from the MSB down. In the
-ramp deck the whole circuit, with the comparator extracted from its layout, gave its first valid
-code 1.3445 us after pd fell at ss_cold with no mismatch (`signoff sim signoff/awasar.toml ramp
---corner ss_cold --samples 0`).
+In the whole circuit the first valid code came 1.3444 us after pd fell at tt, 1.3446 us at
+ss_cold and 1.3444 us at ff_hot (ramp of sim agreement, no mismatch, extracted core).
+
+![Wake in the ramp deck at tt](wake.png)
+
+The trim moves each well by only a few tens of millivolts at tt, because the reference well is
+trimmed along with the selected one. The plot below zooms into the trim of the same run. The coarse
+phase pulls the wells down from about 0.42 us, the fine loop through the averagers takes over from
+0.9 us, and the wells are held from 1.3 us.
+
+![Trim transient at tt](trim_transient.png)
 
 ## Trim range
 
-The trim bench injects an offset in series with one input and trims it, at vdd 1.08 and 1.32 V and at
-0 and 105 C, with the controller's 250 trim clocks (`signoff sim signoff/awasar.toml trim --corner
-X`). On the schematic, ±40 mV ends within 0.82 mV at every point, and with no offset the residual is
-within 0.05 mV. On the extracted core the largest residual within ±40 mV is 2.15 mV (ss_cold,
-1.08 V, 105 C), and 4 of the 12 points are over 1 mV. ±60 mV is beyond reach at ff 1.08 V 105 C
-(4.6 mV left on the schematic). The largest source-to-well forward bias over every case was
-0.238 V on the extracted core (ss_cold, 1.08 V, 0 C), against the 0.4 V row. The full tables are in
-`doc/failures/trim.md`.
+The trim bench injects an offset in series with one input and trims it with the controller's 250
+trim clocks, at vdd 1.08 and 1.32 V and at 0 and 105 C (sim trim at each corner, extracted core). The
+table gives, for each corner, the residual offset read 40 ns after ready at the worst of the four
+points, for each injected offset of either sign, read from the run logs.
 
-## Area
+| Injected offset | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 | 0.53 mV | 0.48 mV | 0.36 mV |
+| +1 mV / −1 mV | 0.65 / 0.48 mV | 0.44 / 0.39 mV | 0.39 / 0.30 mV |
+| +5 mV / −5 mV | 0.81 / 0.77 mV | 0.51 / 0.88 mV | 1.03 / 0.39 mV |
+| +40 mV / −40 mV | 1.45 / 1.10 mV | 1.83 / 2.15 mV | 1.02 / 1.04 mV |
+| +60 mV / −60 mV | 3.75 / 2.61 mV | 2.47 / 2.09 mV | 10.3 / 8.2 mV |
+| largest offset trimmed within 1 mV at all four points | ±5 mV | ±5 mV | ±1 mV (−5 mV, but +5 mV leaves 1.03 mV) |
 
-The comparator core is drawn (`make layout`, picture in `doc/comparator_layout.png`) and measures
-47,499 um² (`comparator.area_um2` from `signoff run signoff/comparator.toml` on the present core), about three times
-the plan's 0.015 mm², because the wiring runs in channels between rows of single devices. The rest
-of the macro is not drawn. Its schematic holds about 0.0051 mm² of cmim outside the comparator
-(both DAC arrays 0.0026 mm² and vref decoupling 0.0025 mm², summed from the capacitor sizes in
-`cells/`). If the rest takes the 0.045 mm² that the plan gives it, the macro comes to about
-0.09 mm² with the present core, an estimate and not a drawn figure.
+The ±40 mV trims miss the 1 mV that the plan gives them on the extracted core
+(own row `trim_residual`, listed in `signoff/pending`), and ±60 mV lies beyond the range.
 
-## Results
+The offsets of the comparator itself are a few millivolts (below), so the trim works well inside
+this range. The largest source-to-well forward bias over every case was 0.194 V at tt, 0.239 V at ss_cold
+and 0.163 V at ff_hot, against the specification's 0.4 V.
 
-The comparator rows below are on the core as extracted from its layout, with the other blocks as
-schematics. "CI" is the `signoff run` of one `.ci/run` on a clean clone of 7dafee1, whose circuits
-and decks are the present ones, and "sim" is `signoff sim signoff/awasar.toml BENCH --corner
-CORNER` on the same core. Worst values over the points and samples each row names.
+## Offset
+
+Over 30 mismatch samples at each corner the trimmed offset has a sigma of 2.34 mV at tt (4.45 mV
+before the trim), 2.54 mV at ff_hot (5.76 mV) and 2.08 mV at ss_cold over the 29 samples whose
+search resolved (3.30 mV), against the specification's 4 mV (sim offset at each corner, extracted
+core; tt again in sim offset on the present circuits, the same figures). The trimmed mean is
+0.558 mV at tt, 0.427 mV at ff_hot and 0.773 mV at ss_cold, and its cause is not located yet.
+
+![Offset before and after the trim, 30 samples at tt](offset_histogram.png)
+
+## Dynamic and static performance
+
+Long records use the Python model (`model/`). It converts one sample at a time as the circuit does:
+the bottom plates track the input through the 100 ohm source and the sampling gates, take kT/C noise
+and are held; each trial sets the top plates by charge sharing over the capacitors, each unit drawn
+with the kit's cmim mismatch (1% um over the root of the area, fixed seed); the comparator sees the
+settled difference plus the part of the last step not yet settled, its residual offset and fresh
+noise. Its parameters come from block simulations that the model bench makes at the same corner: the
+unit capacitor from an ac analysis, the sampling gates' resistance against input voltage from a DC
+sweep, the settling at the first strobe from the MSB trial of a short step deck and the
+preamplifier's time constant, the residual offset from the trim deck's case with no injected offset,
+and the comparator's input-referred noise from `.noise`. The noise is an estimate from `.noise`,
+because the comparator is clocked and ngspice has no periodic noise analysis, and it counts the
+preamplifier and its loads, not the latch's regeneration.
+
+| Figure (model) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| SNDR, full-scale sine at 12.49 MHz, 4096 codes | 46 dB | 49.58 dB | 47.89 dB | 49.51 dB |
+| ENOB | | 7.94 | 7.66 | 7.93 |
+| SFDR | | 68.8 dB | 53.2 dB | 70.4 dB |
+| worst DNL, 64 codes a step | | −0.156 LSB | −0.141 LSB | 0.110 LSB |
+| worst INL, end-point | | 0.141 LSB | 0.125 LSB | −0.100 LSB |
+| comparator noise, estimate from .noise | | 0.336 mV rms | 0.314 mV rms | 0.405 mV rms |
+| residual offset after a trim, no mismatch | | 0.026 mV | 0.087 mV | 0.363 mV |
+| sampling gates, worst resistance a side | | 14.7 ohm | 91.2 ohm | 5.2 ohm |
+
+The figures are from sim model at each corner. At ss_cold the sampling gates limit the SNDR: their
+resistance peaks near 0.55 V, where both devices are near threshold, and the changing lag puts a third
+harmonic on a fast sine (SFDR 53.2 dB). The spectrum and the linearity below are at ss_cold.
+
+![Model spectrum at ss_cold](model_spectrum.png)
+
+![Model DNL and INL at ss_cold](model_linearity.png)
+
+On the transistors, the 16-step full-scale ramp lands every code within 0.25 LSB of its ideal
+value in both mismatch samples at tt and ss_cold and in sample 2 at ff_hot (sim ramp at each
+corner). Sample 1 at ff_hot stops with "timestep too small" in its conversions, which is open. The model converts the same 16 inputs at the same corner within 0 LSB of the transistors at
+tt and ss_cold and within 1 LSB at ff_hot (sim agreement). At ff_hot with no mismatch the transistors
+give codes one below floor(x) for x = 32.25 to 112.25, so the ramp error there is 0.75 LSB. This
+happens with the old sampling gates too, and its cause is not located yet.
+
+## Power
 
 | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Ramp, worst code error, 16 points, two mismatch samples | 1.5 LSB | 0.25 and 0.25 | 0.25 and 0.25 | 0.25 (sample 2; sample 1 stopped) | CI |
-| Ramp, no mismatch | 1.5 LSB | 0.25 | | | CI |
-| Wake, pd release to first valid code | 2 us | 1.3444 us | 1.3446 us | 1.3444 us | CI |
-| Active power at 25 MS/s, transistors | 1.2 mW | 0.588 mW | 0.420 mW | 0.990 mW | CI (tt is the row) |
-| Power-down current into vdd, vref and vcm | 1 uA | 0.206 uA | | | CI |
-| Offset after trim, sigma of 30 samples | 4 mV | 2.34 mV | 2.08 mV (29 of 30 resolve) | 2.54 mV | sim offset |
-| Offset after trim, mean of 30 samples | ±0.5 mV (own row) | 0.558 mV | 0.773 mV (29) | 0.427 mV | sim offset |
-| Offset before trim, sigma of 30 samples | printed | 4.45 mV | 3.30 mV (29) | 5.76 mV | sim offset |
-| Forward bias of the input pair, worst | 0.4 V | | 0.239 V | | CI |
-| Trim-loop phase margin, worst over 46 of 48 cases | 45 deg | 50.1 deg | 51.2 deg | 48.05 deg | sim loop |
-| Latch, strobe to done at 0.5 mV | 0.8 ns (own row) | 0.777 ns | 1.248 ns | 0.635 ns | sim latch |
-| Comparator trip point, no mismatch | ±0.1 mV (own row) | 0 mV | 0.045 mV | −0.05 mV | sim latch |
-| Preamplifier gain | 2.7 to 3.5 (own row) | 3.25 | 3.25 | 3.01 | sim latch |
-| Preamplifier time constant | 0.2 ns (own row) | 0.217 ns | 0.281 ns | 0.161 ns | sim latch |
-| Held-trim drift in 10 us at 105 C | 1 mV (stretch) | | | 0.372 mV at worst | CI |
+| Analog power at 25 MS/s, reference and vcm charge included | | 0.611 mW | 0.436 mW | 1.013 mW | ramp of sim agreement, extracted core |
+| Controller power at 25 MS/s | | 0.458 mW | | | sim flow, routed netlist, typical Liberty |
+| Total at 25 MS/s | 1.2 mW | 1.069 mW | | | sum of the two |
+| Power-down current into vdd, vref and vcm | 1 uA | 0.205 uA | | | sim pd, controller's gate netlist included |
 
-At ss_cold the latch takes 1.25 ns for 0.5 mV on the extracted core, against 0.75 ns on the
-schematic, because of the drawn wiring on its regenerative nodes and clock, and one of the 30
-offset searches there left comp undecided. One ramp run, mismatch sample 1 at ff_hot, stopped in
-its conversions with "timestep too small", and its cause is not found yet. These rows are open in
-`signoff/pending`. The schematic's own figures are in `doc/failures/`.
+The controller's power comes from OpenSTA on the routed netlist with its extracted parasitics, with
+every pin's activity taken from a gate-level simulation of back-to-back conversions. About two
+thirds of it is the clock pins of the flops that run on the free 250 MHz clock (pointer, tracking,
+strobe enable and valid) and the clock tree.
+
+## Area
+
+The comparator core is drawn (`make layout`, picture below) and measures 47,499 um²
+(`comparator.area_um2` of `signoff run signoff/comparator.toml` in the CI of 07c6214). The routed
+controller has a core of 9,859 um² (sim flow, 41% used). The rest of the macro is not drawn. Its
+schematic holds about 0.0051 mm² of cmim (both DAC arrays 0.0026 mm² and the vref decoupling
+0.0025 mm², summed from the capacitor sizes in `cells/`). With the DAC's switches and the clock
+generator, the macro comes to about 0.09 mm², an estimate and not a drawn figure.
+
+![Drawn comparator core](comparator_layout.png)
