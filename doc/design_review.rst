@@ -193,12 +193,17 @@ present circuit unless a row says otherwise.
    * - 18
      - Each DAC bit was one cap_cmim with m = k, so the MSB's mismatch was 11 times the kit's.
      - serious
-     - Every unit is its own instance (512 in all), typed out by ``tools/cdac_array.py`` into
-       ``cells/cdac_array.sp``.
+     - Each bit is one instance with the area and the perimeter of its units, typed out by
+       ``tools/cdac_array.py`` into ``cells/cdac_array.sp``. The kit's cmim is an area term plus a
+       perimeter term with a mismatch of 1% um over the root of the area, so the instance has the
+       capacitance of its units together and the spread of their sum. The first fix, every unit its
+       own instance (512 in all), cost about 30% more CPU in every whole-macro deck.
      - ramp with mismatch samples; ``tests/test_cdac_array.py`` checks the committed file against
-       the script and counts the units.
+       the script and the area and perimeter of every bit.
 
-       The units cost 46% more CPU in the ramp than one instance a bit (``doc/bench_times.md``).
+       An ac analysis of the MSB instance and of 128 unit instances gave 1.009254 pF for both (tt).
+       The first 700 ns of the ramp at tt took 203 CPU-seconds against 291 with the units
+       (``doc/bench_times.md``).
    * - 19
      - A full run took about 510 CPU-minutes and 87 minutes on 8 cores.
      - serious

@@ -70,7 +70,11 @@ def microns(value):
 
 
 def array_units(netlist):
-    """Units a bit (LSB first), dummy units and the unit's width and length, from cdac_array."""
+    """Units a bit (LSB first), dummy units and the unit's width and length, from cdac_array.
+
+    The dummy is one unit. Every other instance counts as many units as its area holds, and its
+    perimeter must be that of the same number of units, or its capacitance is not theirs.
+    """
     header = None
     for line in netlist.splitlines():
         words = line.lower().split()
@@ -81,8 +85,7 @@ def array_units(netlist):
     bottoms = [f"bottom{bit}" for bit in range(8)] + ["bottom_dummy"]
     if any(name not in header for name in bottoms):
         raise BlockError("cdac_array lacks a bottom-plate port")
-    counts = {name: 0 for name in bottoms}
-    sizes = set()
+    instances = []
     for line in subcircuit(netlist, "cdac_array"):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -90,14 +93,25 @@ def array_units(netlist):
         if "cap_cmim" not in (word.lower() for word in words):
             raise BlockError(f"cdac_array holds something other than a cap_cmim: {line}")
         plates = [word.lower() for word in words[1:3]]
-        bottom = next((plate for plate in plates if plate in counts), None)
+        bottom = next((plate for plate in plates if plate in bottoms), None)
         if bottom is None or "top" not in plates:
-            raise BlockError(f"a unit of cdac_array joins no top and bottom plate: {line}")
-        counts[bottom] += 1
-        sizes.add((parameter(words, "w"), parameter(words, "l")))
-    if len(sizes) != 1:
-        raise BlockError(f"cdac_array has {len(sizes)} unit sizes, not one")
-    width, length = sizes.pop()
+            raise BlockError(f"a capacitor of cdac_array joins no top and bottom plate: {line}")
+        instances.append((bottom, parameter(words, "w"), parameter(words, "l"), line))
+    dummies = [instance for instance in instances if instance[0] == "bottom_dummy"]
+    if len(dummies) != 1:
+        raise BlockError(f"cdac_array has {len(dummies)} dummy units, not one")
+    _, width, length, _ = dummies[0]
+    unit_area = microns(width) * microns(length)
+    unit_perimeter = microns(width) + microns(length)
+    counts = {name: 0 for name in bottoms}
+    for bottom, w, l, line in instances:
+        units = microns(w) * microns(l) / unit_area
+        if abs(units - round(units)) > 1e-3 or round(units) < 1:
+            raise BlockError(f"cdac_array: {line} holds {units:.4g} units")
+        perimeter_units = (microns(w) + microns(l)) / unit_perimeter
+        if abs(perimeter_units - units) > 1e-3 * units:
+            raise BlockError(f"cdac_array: {line} has the perimeter of {perimeter_units:.4g} units and the area of {units:.4g}")
+        counts[bottom] += round(units)
     return [counts[f"bottom{bit}"] for bit in range(8)], counts["bottom_dummy"], width, length
 
 

@@ -1,10 +1,14 @@
 import math
+import sys
 
 import pytest
 
 from model import blocks
 from model.agreement import ramp_deck
 from model.blocks import BlockError
+
+sys.path.insert(0, str(blocks.ROOT / "tools"))
+import cdac_array  # noqa: E402
 
 CELLS = blocks.ROOT / "cells"
 
@@ -74,13 +78,35 @@ def test_array_units_of_the_drawn_array():
     assert blocks.microns(width) * blocks.microns(length) == pytest.approx(2.24 * 2.24)
 
 
+def strip_line(bit, units):
+    width, length = cdac_array.strip(units)
+    return f"XC{bit} top bottom{bit} cap_cmim w={width:.6f}u l={length:.6f}u"
+
+
 def test_array_units_counts_a_missing_unit():
-    text = real_cdac().replace("XC7_5 top bottom7 cap_cmim w=2.24u l=2.24u\n", "")
+    text = real_cdac().replace(strip_line(7, 128), strip_line(7, 127))
+    assert text != real_cdac()
     assert blocks.array_units(text)[0][7] == 127
 
 
-def test_array_units_refuses_two_sizes_and_no_array():
-    text = real_cdac().replace("XC0_0 top bottom0 cap_cmim w=2.24u", "XC0_0 top bottom0 cap_cmim w=2.3u")
+def test_array_units_counts_bits_split_into_units():
+    units = "\n".join(f"XC2_{index} top bottom2 cap_cmim w=2.24u l=2.24u" for index in range(4))
+    text = real_cdac().replace(strip_line(2, 4), units)
+    assert blocks.array_units(text)[0] == [1, 2, 4, 8, 16, 32, 64, 128]
+
+
+def test_array_units_refuses_a_square_bit_and_a_fraction():
+    # a square of four units' area has less perimeter, so less capacitance
+    square = real_cdac().replace(strip_line(2, 4), "XC2 top bottom2 cap_cmim w=4.48u l=4.48u")
+    with pytest.raises(BlockError):
+        blocks.array_units(square)
+    fraction = real_cdac().replace(strip_line(0, 1), "XC0 top bottom0 cap_cmim w=2.24u l=3.36u")
+    with pytest.raises(BlockError):
+        blocks.array_units(fraction)
+
+
+def test_array_units_refuses_no_dummy_and_no_array():
+    text = real_cdac().replace("XCdummy top bottom_dummy", "* XCdummy top bottom_dummy")
     with pytest.raises(BlockError):
         blocks.array_units(text)
     with pytest.raises(BlockError):

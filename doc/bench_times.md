@@ -45,11 +45,22 @@ ramp at tt gave the same 16 codes (every one floor(x)) and the same wake of 1.66
 without them (`signoff sim signoff/awasar.toml ramp --corner tt`, and a hand run of the same deck
 with both options removed, which took 22.6 CPU-minutes). The power came out at 0.5238 and 0.5229 mW.
 With no mismatch detect decides at balance, and the two runs chose opposite wells (welln held at
-1.1961 V with the options, wellp at 1.1962 V without). Each
-unit capacitor of the DAC is now its own instance (512 in all), because copies made with `m` share
-one mismatch draw. The kit's `cap_cmim` has a 55 mohm series resistor and so an inner node, and the
-512 units cost 46% more CPU than one instance a bit, which undoes most of the gain from halving
-the DAC's logic (934 devices down to 493).
+1.1961 V with the options, wellp at 1.1962 V without).
+
+Copies made with `m` share one mismatch draw, so the DAC's units were then typed out as 512
+instances. The kit's `cap_cmim` has a 55 mohm series resistor and so an inner node each, and the
+units cost 46% more CPU than one instance a bit. Each bit is now one instance with the area and the
+perimeter of its units (a strip about 1.1 um wide for the upper bits). The kit's cmim is an area
+term plus a perimeter term, scaled by one draw of 1% um over the root of the area, so the strip has
+the capacitance of its units together and the spread of their sum. An ac analysis gave 1.009254 pF
+for the MSB strip and for 128 unit instances alike (tt).
+
+| DAC array (ramp deck at tt, no mismatch) | Time points | CPU | Outcome |
+|---|---|---|---|
+| 512 unit instances, first 700 ns (hand run of the CI's tt deck, loaded machine) | 7,755 | 291 s | |
+| one instance a bit, first 700 ns (same deck and machine) | 7,440 | 203 s | 30% less |
+| 512 unit instances, whole ramp (clean-clone CI of ebd23af) | 27,202 | not timed | 16 codes floor(x), wake 1.34441 us, 0.610769 mW |
+| one instance a bit, whole ramp (`signoff sim signoff/awasar.toml ramp --corner tt --samples 0 --at fclk=2.5e8`) | 26,490 | 752.7 s (user, with about 14 other runs on the 8 cores) | the same 16 codes, wake and wells, 0.610766 mW; taken |
 
 In the bias phase the macro takes 43 time points a clock. With pd held high, so that only the clock
 input moves, it takes 24, which is the floor that the 100 ps clock edges set. Gating the clock
