@@ -70,11 +70,14 @@ transistor ramp gives codes one below floor(x) for x = 32.25 to 112.25, with the
 the new ones, and the model does not, so the agreement there is 1 LSB. That ramp used to stop with
 "timestep too small" at 1.95 us with the old gates and now finishes.
 
-The planted polarity fault is judged on trim_direction (own row), the largest residual over
-injected offset in the trim bench's trims of 5 to 60 mV, at most 0.5. With the fault planted, the
-trim bench at tt 1.08 V 0 C left 133.8 mV after a 40 mV trim (`signoff sim`, extracted). The loop
+The planted polarity fault is judged on trim_direction_typical (own row), the largest residual
+over injected offset in the trim bench's trims of 5 to 60 mV at tt, 1.2 V and 27 C, at most 0.5.
+It reruns one trim run, where trim_direction would rerun twelve. With the fault planted, the trim
+bench gave 4.85 there, and 2.2 to 1442 at the four supply and temperature points of tt
+(`signoff sim signoff/awasar.toml trim --corner tt` on a patched copy, extracted). The loop
 bench was not kept as its judge, because with the fault some of its operating points fail outright,
-and a ramp at tt with the fault still gave 1.25 LSB.
+and a ramp at tt with the fault still gave 1.25 LSB. The sampling-gate fault is judged on
+model_sndr_ss_cold, the model's SNDR at the slow corner alone, for the same reason.
 
 The step deck (`benches/step.sp`), which has no row, converts x = 128.25 at full speed and with a
 64 ns clock and reads the DAC and the latch at each strobe. At ss_cold (sim step) both runs gave
