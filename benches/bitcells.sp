@@ -1,4 +1,4 @@
-DAC bit cells: one conversion from PWL pointer, strobe, decision and done
+DAC bit cells: one conversion with the clock generator's strobe and kit-flop pointers
 
 .param vdiff=0.1
 
@@ -24,125 +24,175 @@ Rclk clk_source clk 50
 Vpd pd_drive 0 pwl(0 0 0.5n {vdd} 1n {vdd} 1.1n 0)
 Rpd pd_drive pd 1k
 
-* controller outputs and the latch
-* The controller moves its outputs lag after the clk edge that triggers them (clk_core delay
-* and flop), and the strobe follows the clock by slag. Both are taken as slow at 1.08 V and fast
-* at 1.32 V.
-.param lag={vdd < 1.14 ? 1.0n : (vdd > 1.26 ? 0.3n : 0.45n)}
+* conversion sequence on clk_core
+* Kit flops take the controller's place: go is sampled on the rising edge at 6 ns, ptr7 rises on
+* the next one with tracking ending half a period later, strobe_en rises a clock after ptr7, and
+* the pointer then moves one bit a clock, as the controller's conversion sequencer does.
+Vgo go 0 pwl(0 0 4n 0 4.1n {vdd} 8n {vdd} 8.1n 0)
+Xreset reset_b pd vdd vss sg13g2_inv_1
+Xclk_b clk_core_b clk_core vdd vss sg13g2_inv_1
+Xstart start start_n clk_core go reset_b vdd vss sg13g2_dfrbp_1
+Xmsb1 msb1 msb1_n clk_core start reset_b vdd vss sg13g2_dfrbp_1
+Xmsb2 msb2 msb2_n clk_core msb1 reset_b vdd vss sg13g2_dfrbp_1
+Xptr7 ptr7 msb1 msb2 vdd vss sg13g2_or2_1
+Xptr6 ptr6 ptr6_n clk_core msb2 reset_b vdd vss sg13g2_dfrbp_1
+Xptr5 ptr5 ptr5_n clk_core ptr6 reset_b vdd vss sg13g2_dfrbp_1
+Xptr4 ptr4 ptr4_n clk_core ptr5 reset_b vdd vss sg13g2_dfrbp_1
+Xptr3 ptr3 ptr3_n clk_core ptr4 reset_b vdd vss sg13g2_dfrbp_1
+Xptr2 ptr2 ptr2_n clk_core ptr3 reset_b vdd vss sg13g2_dfrbp_1
+Xptr1 ptr1 ptr1_n clk_core ptr2 reset_b vdd vss sg13g2_dfrbp_1
+Xptr0 ptr0 ptr0_n clk_core ptr1 reset_b vdd vss sg13g2_dfrbp_1
+
+* busy spans ptr7 to ptr0, strobe_en the trials after the first
+Xbusy_d busy_d busy ptr0_n start vdd vss sg13g2_a21o_1
+Xbusy busy busy_n clk_core busy_d reset_b vdd vss sg13g2_dfrbp_1
+Xstrobe_en_d strobe_en_d strobe_en ptr0_n msb1 vdd vss sg13g2_a21o_1
+Xstrobe_en strobe_en strobe_en_n clk_core strobe_en_d reset_b vdd vss sg13g2_dfrbp_1
+
+* sample is high out of reset and falls on the falling edge after busy rises
+Xbusy_late busy_late busy_late_n clk_core_b busy reset_b vdd vss sg13g2_dfrbp_1
+Xsample sample busy busy_late vdd vss sg13g2_nand2_1
+
+* decisions of the comparator, as sources timed from the clock
+* The strobe follows the clock's falling edge by about slag. done falls 0.3 ns after the strobe
+* is expected to end, so dv always ends with the clock generator's own strobe.
 .param slag={vdd < 1.14 ? 0.35n : (vdd > 1.26 ? 0.18n : 0.24n)}
 
-* tracking ends on the falling edge at 12 ns, in the middle of the second sampling clock
-Vsample sample_drive 0 pwl(0 0 0.5n {vdd} {12n+lag} {vdd} {12n+lag+0.1n} 0 {46n+lag} 0 {46n+lag+0.1n} {vdd})
-Rsample sample_drive sample 1k
-
-* ptr7 rises at 10 ns while sample is still high, then one bit a clock
-Vptr7 ptr7_drive 0 pwl(0 0 {10n+lag} 0 {10n+lag+0.1n} {vdd} {18n+lag} {vdd} {18n+lag+0.1n} 0)
-Rptr7 ptr7_drive ptr7 1k
-Vptr6 ptr6_drive 0 pwl(0 0 {18n+lag} 0 {18n+lag+0.1n} {vdd} {22n+lag} {vdd} {22n+lag+0.1n} 0)
-Rptr6 ptr6_drive ptr6 1k
-Vptr5 ptr5_drive 0 pwl(0 0 {22n+lag} 0 {22n+lag+0.1n} {vdd} {26n+lag} {vdd} {26n+lag+0.1n} 0)
-Rptr5 ptr5_drive ptr5 1k
-Vptr4 ptr4_drive 0 pwl(0 0 {26n+lag} 0 {26n+lag+0.1n} {vdd} {30n+lag} {vdd} {30n+lag+0.1n} 0)
-Rptr4 ptr4_drive ptr4 1k
-Vptr3 ptr3_drive 0 pwl(0 0 {30n+lag} 0 {30n+lag+0.1n} {vdd} {34n+lag} {vdd} {34n+lag+0.1n} 0)
-Rptr3 ptr3_drive ptr3 1k
-Vptr2 ptr2_drive 0 pwl(0 0 {34n+lag} 0 {34n+lag+0.1n} {vdd} {38n+lag} {vdd} {38n+lag+0.1n} 0)
-Rptr2 ptr2_drive ptr2 1k
-Vptr1 ptr1_drive 0 pwl(0 0 {38n+lag} 0 {38n+lag+0.1n} {vdd} {42n+lag} {vdd} {42n+lag+0.1n} 0)
-Rptr1 ptr1_drive ptr1 1k
-Vptr0 ptr0_drive 0 pwl(0 0 {42n+lag} 0 {42n+lag+0.1n} {vdd} {46n+lag} {vdd} {46n+lag+0.1n} 0)
-Rptr0 ptr0_drive ptr0 1k
-
-* strobes in the low phases from 16 ns, a whole period after tracking ends
-Vstrobe strobe_drive 0 pwl(0 0 {16n+slag} 0 {16n+slag+0.1n} {vdd} {18n+slag} {vdd} {18n+slag+0.1n} 0
-+ {20n+slag} 0 {20n+slag+0.1n} {vdd} {22n+slag} {vdd} {22n+slag+0.1n} 0
-+ {24n+slag} 0 {24n+slag+0.1n} {vdd} {26n+slag} {vdd} {26n+slag+0.1n} 0
-+ {28n+slag} 0 {28n+slag+0.1n} {vdd} {30n+slag} {vdd} {30n+slag+0.1n} 0
-+ {32n+slag} 0 {32n+slag+0.1n} {vdd} {34n+slag} {vdd} {34n+slag+0.1n} 0
-+ {36n+slag} 0 {36n+slag+0.1n} {vdd} {38n+slag} {vdd} {38n+slag+0.1n} 0
-+ {40n+slag} 0 {40n+slag+0.1n} {vdd} {42n+slag} {vdd} {42n+slag+0.1n} 0
-+ {44n+slag} 0 {44n+slag+0.1n} {vdd} {46n+slag} {vdd} {46n+slag+0.1n} 0)
-Rstrobe strobe_drive strobe 1k
-
-* decisions 1 0 0 1 0 1 0 0, done withheld on bits 3 and 0 and held past the strobe
+* decisions 1 0 0 1 0 1 0 0, done withheld on bits 3 and 0
 Vcomp comp_drive 0 pwl(0 0 {16n+slag+0.3n} 0 {16n+slag+0.3n+0.1n} {vdd}
 + {20n+slag+0.3n} {vdd} {20n+slag+0.3n+0.1n} 0 {28n+slag+0.3n} 0 {28n+slag+0.3n+0.1n} {vdd}
 + {32n+slag+0.3n} {vdd} {32n+slag+0.3n+0.1n} 0 {36n+slag+0.3n} 0 {36n+slag+0.3n+0.1n} {vdd}
 + {40n+slag+0.3n} {vdd} {40n+slag+0.3n+0.1n} 0)
 Rcomp comp_drive comp 1k
-Vdone done_drive 0 pwl(0 0 {16n+slag+0.45n} 0 {16n+slag+0.45n+0.1n} {vdd}
-+ {18n+slag+0.05n} {vdd} {18n+slag+0.05n+0.1n} 0 {20n+slag+0.45n} 0 {20n+slag+0.45n+0.1n} {vdd}
-+ {22n+slag+0.05n} {vdd} {22n+slag+0.05n+0.1n} 0 {24n+slag+0.45n} 0 {24n+slag+0.45n+0.1n} {vdd}
-+ {26n+slag+0.05n} {vdd} {26n+slag+0.05n+0.1n} 0 {28n+slag+0.45n} 0 {28n+slag+0.45n+0.1n} {vdd}
-+ {30n+slag+0.05n} {vdd} {30n+slag+0.05n+0.1n} 0 {36n+slag+0.45n} 0 {36n+slag+0.45n+0.1n} {vdd}
-+ {38n+slag+0.05n} {vdd} {38n+slag+0.05n+0.1n} 0 {40n+slag+0.45n} 0 {40n+slag+0.45n+0.1n} {vdd}
-+ {42n+slag+0.05n} {vdd} {42n+slag+0.05n+0.1n} 0)
+Vdone done_drive done_late pwl(0 0 {16n+slag+0.45n} 0 {16n+slag+0.45n+0.1n} {vdd}
++ {18n+slag+0.3n} {vdd} {18n+slag+0.3n+0.1n} 0 {20n+slag+0.45n} 0 {20n+slag+0.45n+0.1n} {vdd}
++ {22n+slag+0.3n} {vdd} {22n+slag+0.3n+0.1n} 0 {24n+slag+0.45n} 0 {24n+slag+0.45n+0.1n} {vdd}
++ {26n+slag+0.3n} {vdd} {26n+slag+0.3n+0.1n} 0 {28n+slag+0.45n} 0 {28n+slag+0.45n+0.1n} {vdd}
++ {30n+slag+0.3n} {vdd} {30n+slag+0.3n+0.1n} 0 {36n+slag+0.45n} 0 {36n+slag+0.45n+0.1n} {vdd}
++ {38n+slag+0.3n} {vdd} {38n+slag+0.3n+0.1n} 0 {40n+slag+0.45n} 0 {40n+slag+0.45n+0.1n} {vdd}
++ {42n+slag+0.3n} {vdd} {42n+slag+0.3n+0.1n} 0)
 Rdone done_drive done 1k
 
-Xclkgen vdd vss clk pd sample vss clk_core strobe_unused sample_e sample_eb sample_l sample_lb clkgen
+* late decision on bit 3, placed in the second run just before the measured strobe ends
+.param late_level=0 late_start=33n late_stop=34n
+Vlate done_late 0 pwl(0 0 {late_start} 0 {late_start+20p} {late_level} {late_stop} {late_level} {late_stop+20p} 0)
+
+Xclkgen vdd vss clk pd sample strobe_en clk_core strobe sample_e sample_eb sample_l sample_lb clkgen
 Xdac vdd vss vinp vinn vref vcm pd sample_e sample_eb sample_l sample_lb strobe comp done
 + ptr7 ptr6 ptr5 ptr4 ptr3 ptr2 ptr1 ptr0 topp topn d7 d6 d5 d4 d3 d2 d1 d0 cdac
 
-* comparator input pair and latch clock as loads
+* comparator input pair, latch clock driver and the wires of adc.sp as loads
 XLP topn vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XLN topp vdd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XLS strobe_unused vss cparasitic c=30f
-XLC clk_core vss cparasitic c=20f
+XLSP latch_clock_b strobe vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+XLSN latch_clock_b strobe vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XLSW strobe vss cparasitic c=10f
+XLCW comp vss cparasitic c=10f
+XLDW done vss cparasitic c=10f
 
 * the default sparse solver loses the operating point of the DAC logic at ss 0 C
 .option klu
 
-.save v(vdd) v(topp) v(topn) v(strobe) v(ptr0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.save v(vdd) v(topp) v(topn) v(strobe) v(xdac.dv) v(ptr7) v(ptr6) v(ptr5) v(ptr4) v(ptr3) v(ptr2)
++ v(ptr1) v(ptr0) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .tran 50p 49n
 
 .control
 set num_threads=1
-run
-
-* the first strobe, and the output register's load when ptr0 falls
-meas tran supply find v(vdd) at=5n
-let half = supply/2
-meas tran first_strobe when v(strobe)=$&half rise=1
-meas tran load when v(ptr0)=$&half fall=1
-
-* code at the end of the conversion
-let code = 0
-foreach name d7 d6 d5 d4 d3 d2 d1 d0
-  let level = 0
-  meas tran level find v($name) at=$&load
-  let code = 2*code + (level gt 0.5)
-end
-
-* decisions 10010100, done withheld on bits 3 and 0, so both stay set
-let expected = 157
-let remaining = code
+* vectors made before the first run outlive its plot
 let late_errors = 0
-let weight = 128
-repeat 8
-  let late_errors = late_errors + abs(floor(remaining/weight) - floor(expected/weight))
-  let remaining = remaining - weight*floor(remaining/weight)
-  let expected = expected - weight*floor(expected/weight)
-  let weight = weight/2
+let margin = 1
+let codes = vector(2)
+let late_start = 0
+let late_stop = 0
+let trial_mv = 0
+let final_mv = 0
+let top_error_lsb = 0
+
+* run 0 as timed, run 1 with done on bit 3 rising 50 ps before its strobe ends
+let run = 0
+repeat 2
+  if run = 1
+    alterparam late_level = $&supply
+    alterparam late_start = $&late_start
+    alterparam late_stop = $&late_stop
+    reset
+  end
+  run
+
+  meas tran supply find v(vdd) at=5n
+  let half = supply/2
+  meas tran first_strobe when v(strobe)=$&half rise=1
+  meas tran load when v(ptr0)=$&half fall=1 td=5n
+
+  * dv falling to the next pointer rising, for bits 7 to 1 where done rose in the strobe
+  let n = 1
+  foreach next ptr6 ptr5 ptr4 ptr3 ptr2 ptr1 ptr0
+    meas tran strobe_start when v(strobe)=$&half rise=$&n
+    meas tran next_rise when v($next)=$&half rise=1 td=5n
+    meas tran dv_end when v(xdac.dv)=$&half fall=1 td=$&strobe_start
+    if dv_end < strobe_start + 3n
+      let gap = (next_rise - dv_end)*1e9
+      if gap < margin
+        let margin = gap
+      end
+    end
+    let n = n + 1
+  end
+
+  * code at the end of the conversion
+  let code = 0
+  foreach name d7 d6 d5 d4 d3 d2 d1 d0
+    let level = 0
+    meas tran level find v($name) at=$&load
+    let code = 2*code + (level gt half)
+  end
+  let codes[run] = code
+
+  * decisions 10010100 with bits 3 and 0 withheld give 157; a late bit 3 may also land, 149
+  let expected = 157
+  if run = 1
+    if code = 149
+      let expected = 149
+    end
+  end
+  let remaining = code
+  let weight = 128
+  repeat 8
+    let late_errors = late_errors + abs(floor(remaining/weight) - floor(expected/weight))
+    let remaining = remaining - weight*floor(remaining/weight)
+    let expected = expected - weight*floor(expected/weight)
+    let weight = weight/2
+  end
+
+  * bit 3 is the fifth strobe
+  if run = 0
+    meas tran strobe_end when v(strobe)=$&half fall=5
+    let late_start = strobe_end - 50p
+    let late_stop = strobe_end + 300p
+    let diff = v(topp) - v(topn)
+    let vdiff = 0.1
+    let ideal_trial = (-vdiff + (2*128 - 256)/256*0.6)*1000
+    let ideal_final = (-vdiff + (2*157 - 256)/256*0.6)*1000
+    meas tran top_trial find diff at=$&first_strobe
+    meas tran top_final find diff at=$&load
+    let trial_mv = top_trial*1000
+    let final_mv = top_final*1000
+    let top_error_lsb = abs(trial_mv - ideal_trial)/(1200/256)
+    let final_error_lsb = abs(final_mv - ideal_final)/(1200/256)
+    if final_error_lsb > top_error_lsb
+      let top_error_lsb = final_error_lsb
+    end
+  end
+  let run = run + 1
 end
 
-* top plates against the code, ideal gain
-let diff = v(topp) - v(topn)
-let vdiff = 0.1
-let ideal_trial = (-vdiff + (2*128 - 256)/256*0.6)*1000
-let ideal_final = (-vdiff + (2*157 - 256)/256*0.6)*1000
-let top_trial = 1
-let top_final = 1
-meas tran top_trial find diff at=$&first_strobe
-meas tran top_final find diff at=$&load
-let trial_mv = top_trial*1000
-let final_mv = top_final*1000
-let top_error_lsb = abs(trial_mv - ideal_trial)/(1200/256)
-let final_error_lsb = abs(final_mv - ideal_final)/(1200/256)
-if final_error_lsb > top_error_lsb
-  let top_error_lsb = final_error_lsb
-end
+let code = codes[0]
+let late_code = codes[1]
 echo "code = $&code"
+echo "late_code = $&late_code"
 echo "late_errors = $&late_errors"
+echo "pointer_margin_ns = $&margin"
 echo "trial_diff_mv = $&trial_mv"
 echo "final_diff_mv = $&final_mv"
 echo "top_error_lsb = $&top_error_lsb"
