@@ -76,8 +76,11 @@ Cdata0 data0 0 20f
 Cvalid valid 0 20f
 Cready ready 0 20f
 
-* The whole macro runs for about 2 us, so the tolerances are the simulator's defaults
-.option reltol=1e-3 method=trap klu
+* The whole macro runs for about 2 us, so the tolerances are the simulator's defaults.
+* Plain trapezoidal integration rings from point to point on the stiff clock nodes after every
+* clk_core edge, and at ff_hot Newton then failed in a latch regeneration. xmu=0.4 mixes in
+* enough backward Euler to damp it.
+.option reltol=1e-3 method=trap xmu=0.4 klu
 .tran 1n {tstop}
 .save v(vdd) v(pd) v(valid) v(ready) v(sample) v(vinp_source) v(vinn_source) v(vref_source) v(vcm_source)
 + v(wellp) v(welln) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

@@ -97,11 +97,57 @@ over a microsecond, and the loose tolerance lets that charge drift. The deck now
 samples agreed within 0.05 mV. The whole-circuit ramp still runs at 1e-3. Its codes have been
 compared with and without the speed options, but not at a tighter tolerance.
 
-## Ramp stopped at ff_hot, mismatch sample 1
+## Ramp stopped with "timestep too small" at ff_hot
 
-With the reworked latch, the clean-clone CI of 7dafee1 ran every ramp but one to its end. Mismatch
-sample 1 at ff_hot stopped in the conversions with "timestep too small" at 1.4726 us, after 15,908
-time points, and the OSDI model of two of the comparator's rhigh resistors warned that their
-voltage exceeded its vmax just before. The other five mismatch runs and the runs without
-mismatch at all three corners converted. The cause is not found yet, and the run counts as a
-failed run of the ramp and wake rows, which `signoff/pending` lists.
+Mismatch sample 1 of the ramp at ff_hot stopped at 1.41651 us, after 17,166 time points, with
+ngspice cutting the step down to 1.25e-21 s. We reran the deck that `signoff sim
+signoff/awasar.toml ramp --corner ff_hot --samples 2` writes by hand, with the extracted core, and
+wrote every node to a raw file up to the stop. The stop falls in the fourth strobe of the second
+conversion (x = 16.25, so the bit-4 trial leaves the comparator about 0.25 LSB), where the latch
+regenerates slowly from near balance (qa and qb both still at about 1.1 V and falling).
+
+The raw file shows trapezoidal integration ringing from point to point on the clock nodes.
+clk_core fell 0.25 ns before the stop and then sat at ground while its last six steps went -98,
++62, -42, +28, -21 and +16 mV. The clock generator's core, set_b, set and clock_late_b, and the mid
+node of the DAC's dv gate, rang the same way, and the clk pin itself (50 ohm into the clock
+generator's input gate, a time constant far below the step) alternated by 0.13 mV with almost no
+decay. No node was more than 0.13 V beyond a rail. The earlier deck with the points x = 16k - 0.25,
+which stopped in the same way, ran to its end with the schematic comparator and with gear, and
+this deck runs to its end with damped trapezoidal integration. We therefore treat the stop as a
+problem of the integration on stiff nodes, and not of the circuit.
+
+ngspice's `xmu` option blends backward Euler into the trapezoidal rule (0.5 is the plain rule,
+0 is backward Euler). The ramp deck now sets `xmu=0.4`, which damps the point-to-point ringing.
+Every run below gives the same codes as before or better, and a wake within 0.04 ns.
+The cost is close to plain trap's. Over the four runs that both finish, damped trap took 3.9%
+more Newton iterations and 5% more CPU (44.8 against 42.5 minutes), most of it at tt (13% more
+iterations). At ff_hot it took 7 to 10% fewer, so with the run at ff_hot without mismatch the
+five runs come out within 1.3% of each other.
+Each run is a hand run of the deck that signoff writes, with the extracted core, timed with
+`/usr/bin/time -v` on the shared machine (one thread, two of our runs beside a CI run, so a
+CPU figure moves by about 5% from run to run). Newton iterations are the steadier measure of cost.
+
+| Run | Plain trap: codes, wake, points, Newton iterations, CPU | Trap with xmu=0.4: the same |
+|---|---|---|
+| tt, no mismatch | every code floor(x), 1.34441 us, 32,674, 185,746, 14.1 min | every code floor(x), 1.34441 us, 31,000, 210,023, 15.7 min |
+| ss_cold, sample 1 | every code floor(x), 1.34458 us, 27,862, 124,810, 9.5 min | every code floor(x), 1.34456 us, 27,830, 126,100, 9.6 min |
+| ss_cold, sample 2 | every code floor(x), 1.34457 us, 27,991, 123,369, 9.6 min | every code floor(x), 1.34456 us, 28,155, 129,190, 9.7 min |
+| ff_hot, sample 1 | stops at 1.41651 us after one code, 17,166 points, 6.1 min | every code floor(x), 1.34436 us, 27,624, 123,680, 10.5 min |
+| ff_hot, sample 2 | every code floor(x), 1.34436 us, 31,228, 131,511, 9.3 min | every code floor(x), 1.34432 us, 28,109, 122,196, 9.8 min |
+| ff_hot, no mismatch | floor(x) - 1 for x = 16.25 to 112.25, floor(x) above (0.75 LSB), 1.34436 us, 30,947, 135,727, 11.4 min | every code floor(x), 1.34432 us, 27,744, 121,654, 9.9 min |
+
+At ff_hot without mismatch the plain trapezoidal run gave codes one below floor(x) from x = 16.25
+to 112.25. Damped trap gives floor(x) there, as gear did on the x = 16k - 0.25 deck and as the
+model expects from its 0.36 mV of residual offset, so those low codes came from the integration
+as well.
+
+The case stays in CI twice. Mismatch sample 1 at ff_hot is one of the runs of rows ramp and
+wake_time, and row ramp_ff_hot_nominal adds the ramp at ff_hot without mismatch, which stopped
+the same way with the first cut's sampling gates and which CI did not run at 250 MHz before. We
+have no short deck that stops with plain trap, so the case costs a whole ramp.
+
+| Attempt | Outcome |
+|---|---|
+| schematic comparator (x = 16k - 0.25 deck) | runs to its end with every code right, but the extracted core is what signoff simulates |
+| method=gear, reltol 1e-3, KLU | runs to its end with every code floor(x) (x = 16k - 0.25 deck, 12.7 CPU-minutes), but the whole ramp at ss_cold took 26.3 CPU-minutes against 17.0 with trap (35,332 points against 26,405); rejected for CPU |
+| trap with xmu=0.4 | every run converts with the codes of the table; taken |
