@@ -151,3 +151,4 @@ have no short deck that stops with plain trap, so the case costs a whole ramp.
 | schematic comparator (x = 16k - 0.25 deck) | runs to its end with every code right, but the extracted core is what signoff simulates |
 | method=gear, reltol 1e-3, KLU | runs to its end with every code floor(x) (x = 16k - 0.25 deck, 12.7 CPU-minutes), but the whole ramp at ss_cold took 26.3 CPU-minutes against 17.0 with trap (35,332 points against 26,405); rejected for CPU |
 | trap with xmu=0.4 | every run converts with the codes of the table; taken |
+| trap with xmu=0.45 (tt and ff_hot sample 1) | ff_hot sample 1 converts with every code floor(x) (126,959 iterations, 9.5 min), but tt took 207,511 iterations and 15.8 min, no cheaper than 0.4; not taken |
