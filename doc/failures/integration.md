@@ -142,11 +142,12 @@ model expects from its 0.36 mV of residual offset, so those low codes came from 
 as well.
 
 The case stays in CI twice. Mismatch sample 1 at ff_hot is one of the runs of rows ramp and
-wake_time, and row ramp_ff_hot_nominal adds the ramp at ff_hot without mismatch, which stopped
-the same way with the first cut's sampling gates and which CI did not run at 250 MHz before. We
-have no short deck that stops with plain trap, so the case costs a whole ramp. `signoff sim
-signoff/awasar.toml ramp --corner ff_hot --samples 0` gives 0.25 LSB for the new row and 0.25 LSB
-for ramp_40msps at ff_hot (extracted core, 17.3 CPU-minutes for the two runs).
+wake_time, and the agreement bench runs the ramp deck at ff_hot without mismatch, which stopped the
+same way with the first cut's sampling gates and gave the low codes with the present ones. Row
+ramp_ff_hot_nominal judges that run's own codes (`ramp_error_lsb` of the agreement bench), so it
+costs no ramp of its own. We have no short deck that stops with plain trap. `signoff sim
+signoff/awasar.toml ramp --corner ff_hot --samples 0` gave 0.25 LSB at ff_hot without mismatch and
+0.25 LSB for ramp_40msps there (extracted core, 17.3 CPU-minutes for the two runs).
 
 | Attempt | Outcome |
 |---|---|
