@@ -65,7 +65,8 @@ Lpinn pinn_l holdn 1e12
 .param start_preamp_tail={vdd - 0.44} start_tail={vdd - 0.3} start_vdde={vdd} start_dam=0.1
 .param start_g1m=0.1 start_sap=0.25 start_san=0.25 start_gpp={vdd - 0.4} start_gpn={vdd - 0.4}
 .param start_gcp={vdd} start_gcn={vdd} start_loadp={vdd} start_loadn={vdd}
-.param start_csr={vdd - 0.4} start_floor=0.5 start_vfg={vdd - 0.4} start_bias_pdb={vdd}
+.param start_pullp=0.5 start_pulln=0.5
+.param start_csr={vdd - 0.3} start_floor=0.6 start_vfg=0.1 start_bias_pdb={vdd}
 .param start_bias_gate=0.37 start_bias_source=0.07 start_bias_sense=0.8 start_bias_supply={vdd}
 .param start_ennc=0 start_released_b=0 start_released={vdd} start_fine={vdd} start_fine_b=0
 .param start_ea={vdd} start_trackb=0 start_track={vdd} start_coarse_b={vdd} start_coarse=0
@@ -94,6 +95,7 @@ Lpinn pinn_l holdn 1e12
 .param nodeset_sap={start_sap} nodeset_san={start_san} nodeset_gpp={start_gpp}
 .param nodeset_gpn={start_gpn} nodeset_gcp={start_gcp} nodeset_gcn={start_gcn}
 .param nodeset_loadp={start_loadp} nodeset_loadn={start_loadn} nodeset_csr={start_csr}
+.param nodeset_pullp={start_pullp} nodeset_pulln={start_pulln}
 .param nodeset_floor={start_floor} nodeset_vfg={start_vfg} nodeset_bias_pdb={start_bias_pdb}
 .param nodeset_bias_gate={start_bias_gate} nodeset_bias_source={start_bias_source}
 .param nodeset_bias_sense={start_bias_sense} nodeset_bias_supply={start_bias_supply}
@@ -136,6 +138,7 @@ Lpinn pinn_l holdn 1e12
 .nodeset v(xdut.xtrm.gpp)={nodeset_gpp} v(xdut.xtrm.gpn)={nodeset_gpn}
 .nodeset v(xdut.xtrm.gcp)={nodeset_gcp} v(xdut.xtrm.gcn)={nodeset_gcn}
 .nodeset v(xdut.xtrm.loadp)={nodeset_loadp} v(xdut.xtrm.loadn)={nodeset_loadn}
+.nodeset v(xdut.xtrm.pullp)={nodeset_pullp} v(xdut.xtrm.pulln)={nodeset_pulln}
 .nodeset v(xdut.xtrm.csr)={nodeset_csr} v(xdut.xtrm.floor)={nodeset_floor}
 .nodeset v(xdut.xtrm.vfg)={nodeset_vfg} v(xbias.pdb)={nodeset_bias_pdb}
 .nodeset v(xbias.gate)={nodeset_bias_gate} v(xbias.source)={nodeset_bias_source}
@@ -177,7 +180,7 @@ set pols = ( 1 1 0 0 )
 * nodes moved to the swept solution
 set nodeset_names = ( comp comp_n dummy dummy_n outp outn avp avn ea_a ea_b da g1 sp sn scp scn dfp dfn dcp dcn
 + vbp2 vbp vbn holdp holdn wellp welln latch_tail latch_tail2 preamp_tail tail vdde dam g1m sap
-+ san gpp gpn gcp gcn loadp loadn csr floor vfg bias_pdb bias_gate bias_source bias_sense
++ san gpp gpn gcp gcn loadp loadn pullp pulln csr floor vfg bias_pdb bias_gate bias_source bias_sense
 + bias_supply ennc released_b released fine fine_b ea trackb track coarse_b coarse enpc enpcb
 + enncb drive_b drive polb eab hold_off trim_amp_b kick_sink kick enp enn enpb ennb waiting
 + ramp fine_ramp trim_drive_b settled settled_b bypass latch_clock latch_clock_b latch_set
@@ -189,7 +192,7 @@ set nodeset_nodes = ( comp xdut.xlat.comp_n xdut.xlat.dummy xdut.xlat.dummy_n xd
 + xdut.xtrm.dcn xdut.xtrm.vbp2 vbp vbn holdp holdn wellp welln xdut.xlat.tail xdut.xlat.tail2
 + xdut.xpre.tail xdut.xtrm.tail xdut.xtrm.vdde xdut.xtrm.dam xdut.xtrm.g1m xdut.xtrm.sap
 + xdut.xtrm.san xdut.xtrm.gpp xdut.xtrm.gpn xdut.xtrm.gcp xdut.xtrm.gcn xdut.xtrm.loadp
-+ xdut.xtrm.loadn xdut.xtrm.csr xdut.xtrm.floor xdut.xtrm.vfg xbias.pdb xbias.gate xbias.source
++ xdut.xtrm.loadn xdut.xtrm.pullp xdut.xtrm.pulln xdut.xtrm.csr xdut.xtrm.floor xdut.xtrm.vfg xbias.pdb xbias.gate xbias.source
 + xbias.sense xbias.sense_supply xdut.xtrm.ennc xdut.xtrm.released_b xdut.xtrm.released
 + xdut.xtrm.fine xdut.xtrm.fine_b xdut.xtrm.ea xdut.xtrm.trackb xdut.xtrm.track
 + xdut.xtrm.coarse_b xdut.xtrm.coarse xdut.xtrm.enpc xdut.xtrm.enpcb xdut.xtrm.enncb
@@ -206,7 +209,7 @@ while n <= 4
   alterparam offset = $offset_now
   alterparam polv = $pol_now
   let k = 1
-  while k <= 95
+  while k <= 97
     alterparam nodeset_$nodeset_names[$&k] = {start_$nodeset_names[$&k]}
     let k = k + 1
   end
@@ -257,7 +260,7 @@ while n <= 4
     dc $pin $sweep_from $stop_now $step_now
     let last = length(i($pin)) - 1
     let k = 1
-    while k <= 95
+    while k <= 97
       let swept = v($nodeset_nodes[$&k])[$&last]
       set value = $&swept
       alterparam nodeset_$nodeset_names[$&k] = $value

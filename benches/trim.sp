@@ -61,15 +61,21 @@ XLD done 0 cparasitic c=12f
 .control
 set num_threads=1
 save v(wellp) v(welln) v(xdut.outp) v(xdut.outn) v(xdut.xpre.tail) v(xdut.xtrm.g1) v(xdut.xtrm.da)
-set offsets = ( 0 0.001 -0.001 0.005 -0.005 0.04 -0.04 0.06 -0.06 0.005 )
-set pols = ( 1 1 0 1 0 1 0 1 0 0 )
++ v(xdut.xtrm.floor)
+* Cases 1 to 9 are judged for the residual, 10 has the wrong polarity, and 11 to 15 lie far
+* beyond the trim range so that the selected well runs onto the floor clamp.
+set offsets = ( 0 0.001 -0.001 0.005 -0.005 0.04 -0.04 0.06 -0.06 0.005 0.15 -0.15 0.3 -0.3 0.3 )
+set pols = ( 1 1 0 1 0 1 0 1 0 0 1 0 1 0 0 )
+set judged = ( 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 )
 let worst = 0
 let worst_residual = 0
 let worst_ratio = 0
+let lowest_margin = 10
 let n = 1
-while n <= 10
+while n <= 15
   set offset_now = $offsets[$&n]
   set pol_now = $pols[$&n]
+  set judged_now = $judged[$&n]
   alterparam offset = $offset_now
   alterparam polv = $pol_now
   reset
@@ -83,6 +89,10 @@ while n <= 10
   meas tran welln_v find v(welln) at=$&tread
   meas tran bias_p max bias_p_t from=$&ttrim to=$&tstop
   meas tran bias_n max bias_n_t from=$&ttrim to=$&tstop
+  let margin_p_t = v(wellp)-v(xdut.xtrm.floor)
+  let margin_n_t = v(welln)-v(xdut.xtrm.floor)
+  meas tran margin_p min margin_p_t from=$&ttrim to=$&tstop
+  meas tran margin_n min margin_n_t from=$&ttrim to=$&tstop
   let gain = (diff_hold - diff_step)/2m
   let residual_mv = -1000*diff_hold/gain
   let offset_mv = 1000*$offset_now
@@ -91,7 +101,11 @@ while n <= 10
   if bias_n > bias_p
     let peak_bias_v = bias_n
   end
-  print offset_mv polarity residual_mv wellp_v welln_v peak_bias_v gain
+  let floor_margin_v = margin_p
+  if margin_n < margin_p
+    let floor_margin_v = margin_n
+  end
+  print offset_mv polarity residual_mv wellp_v welln_v peak_bias_v floor_margin_v gain
 
   * with no offset, the terms behind an over-trim
   if n = 1
@@ -109,18 +123,20 @@ while n <= 10
   if peak_bias_v > worst
     let worst = peak_bias_v
   end
+  if floor_margin_v < lowest_margin
+    let lowest_margin = floor_margin_v
+  end
+
   * the wrong-polarity case keeps its own small offset by design
-  if abs(offset_mv) < 41
-    if n < 10
+  if $judged_now = 1
+    if abs(offset_mv) < 41
       if abs(residual_mv) > worst_residual
         let worst_residual = abs(residual_mv)
       end
     end
-  end
 
-  * A trim that does not halve an offset of 5 mV or more has run the wrong way or stopped
-  if abs(offset_mv) > 4
-    if n < 10
+    * A trim that does not halve an offset of 5 mV or more has run the wrong way or stopped
+    if abs(offset_mv) > 4
       if abs(residual_mv)/abs(offset_mv) > worst_ratio
         let worst_ratio = abs(residual_mv)/abs(offset_mv)
       end
@@ -131,6 +147,7 @@ end
 let forward_bias_v = worst
 let residual_worst_mv = worst_residual
 let residual_ratio_worst = worst_ratio
-print forward_bias_v residual_worst_mv residual_ratio_worst
+let well_floor_min_v = lowest_margin
+print forward_bias_v well_floor_min_v residual_worst_mv residual_ratio_worst
 .endc
 .end

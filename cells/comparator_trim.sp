@@ -108,16 +108,22 @@ XMB4H vbp2 da vss vss sg13_lv_nmos w=0.15u l=24u ng=1 $ copy
 XKB1 vbp2 kick kick_sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, on only in the first 100 ns of a trim
 XKB2 kick_sink vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ one unit sink
 
-* floor reference, the pair's common source less 0.33 V
+* floor reference, a third of the way from the pair's common source to vss
+* A divider sets the floor, so its depth does not follow the bias current. A unit sink under
+* one resistor gave 0.335 V at ss_cold and 0.55 V at ff_hot.
 XRT csr vbp vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units
 XRP vss inp csr vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ one twentieth of a pair device
 XRN vss inn csr vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ one twentieth of a pair device
-XRF csr floor vss rhigh w=1u l=25u b=0 $ 0.33 V at 9 uA
-XRS floor vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ one unit sink
-XFS vfg vbp vdde vdd sg13_lv_pmos w=0.4u l=2u ng=1 $ 1 uA into the replica follower
-XFR vfg vfg floor vss sg13_lv_nmos w=1u l=0.5u ng=1 $ replica of the clamp followers
+XRF csr floor vss rhigh w=1u l=25u b=0 $ upper third of the divider
+XRS floor vss vss rhigh w=1u l=50u b=0 $ lower two thirds, 9 uA at tt
+XFS vfg vbn vss vss sg13_lv_nmos w=0.5u l=5u ng=1 $ a tenth of a unit sink, 1 uA
+XFR vfg vfg floor vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ replica of the series clamps
 
 * output stages
+* Every pull-down of a well passes a series PMOS whose gate sits one replica drop below the
+* floor, so the pull-down chokes as the well reaches the floor. A follower from vdd onto the
+* well had to carry the whole coarse pull-down there and let the well sag 0.12 V below the
+* floor at ss_cold.
 * The loads sit behind a series switch, so that in the hold the off loads leak through a stack.
 * The unselected well gets the same stages with their gates at da, the first stage's balance
 * level. With no offset both wells then sag alike and the loop settles at g1 = da, so neither
@@ -126,37 +132,37 @@ XPSP loadp drive_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series switch
 XP2P holdp gpp loadp vdd sg13_lv_pmos w=1.5u l=2u ng=1 $ one and a half units, so a full trim balances near g1 = da at ff 105 C
 XSGP1 gpp drive_b vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the load
 XSGP2 gpp drive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ load off
-XN2P holdp g1 sp vss sg13_lv_nmos w=0.15u l=24u ng=1 $ fine, tens of nA at rest
+XN2P pullp g1 sp vss sg13_lv_nmos w=0.15u l=24u ng=1 $ fine, tens of nA at rest
 XENP sp enp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
 XPCP holdp gcp loadp vdd sg13_lv_pmos w=24u l=2u ng=1 $ 24 units, twice the coarse transistor at g1 = da at ff 105 C, so the coarse phase ends short
 XSCP1 gcp coarse_b vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the coarse load
 XSCP2 gcp coarse vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ coarse load off
-XNCP holdp g1 scp vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ coarse, about 6 uA with g1 high
+XNCP pullp g1 scp vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ coarse, about 6 uA with g1 high
 XECP scp enpc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
-XDFP holdp da dfp vss sg13_lv_nmos w=0.15u l=24u ng=1 $ reference copy of XN2P, on when the other well is selected
+XDFP pullp da dfp vss sg13_lv_nmos w=0.15u l=24u ng=1 $ reference copy of XN2P, on when the other well is selected
 XEDFP dfp enn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
-XDCP holdp da dcp vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ reference copy of XNCP
+XDCP pullp da dcp vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ reference copy of XNCP
 XEDCP dcp ennc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
 XHP holdp hold_off vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ well at vdd until the trim starts
-XFP vdd vfg holdp vss sg13_lv_nmos w=1u l=0.5u ng=1 $ floor clamp
+XFP pullp vfg holdp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ series floor clamp, matches the replica
 XCHP holdp vss cap_cmim w=51.6u l=51.6u $ 4 pF hold, for a low crossover and a small drift
 
 XPSN loadn drive_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ series switch
 XP2N holdn gpn loadn vdd sg13_lv_pmos w=1.5u l=2u ng=1 $ one and a half units, so a full trim balances near g1 = da at ff 105 C
 XSGN1 gpn drive_b vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the load
 XSGN2 gpn drive vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ load off
-XN2N holdn g1 sn vss sg13_lv_nmos w=0.15u l=24u ng=1 $ fine, tens of nA at rest
+XN2N pulln g1 sn vss sg13_lv_nmos w=0.15u l=24u ng=1 $ fine, tens of nA at rest
 XENN sn enn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
 XPCN holdn gcn loadn vdd sg13_lv_pmos w=24u l=2u ng=1 $ 24 units, twice the coarse transistor at g1 = da at ff 105 C, so the coarse phase ends short
 XSCN1 gcn coarse_b vbp2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ enables the coarse load
 XSCN2 gcn coarse vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ coarse load off
-XNCN holdn g1 scn vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ coarse, about 6 uA with g1 high
+XNCN pulln g1 scn vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ coarse, about 6 uA with g1 high
 XECN scn ennc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
-XDFN holdn da dfn vss sg13_lv_nmos w=0.15u l=24u ng=1 $ reference copy of XN2N, on when the other well is selected
+XDFN pulln da dfn vss sg13_lv_nmos w=0.15u l=24u ng=1 $ reference copy of XN2N, on when the other well is selected
 XEDFN dfn enp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
-XDCN holdn da dcn vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ reference copy of XNCN
+XDCN pulln da dcn vss sg13_lv_nmos w=0.15u l=1.5u ng=1 $ reference copy of XNCN
 XEDCN dcn enpc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ enable
 XHN holdn hold_off vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ well at vdd until the trim starts
-XFN vdd vfg holdn vss sg13_lv_nmos w=1u l=0.5u ng=1 $ floor clamp
+XFN pulln vfg holdn vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ series floor clamp, matches the replica
 XCHN holdn vss cap_cmim w=51.6u l=51.6u $ 4 pF hold, for a low crossover and a small drift
 .ends comparator_trim

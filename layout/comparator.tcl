@@ -485,19 +485,19 @@ set groups {
         {xtrm/xdfp xtrm/xn2p xtrm/xn2n xtrm/xdfn}
         {xtrm/xpsp xtrm/xp2p xtrm/xsgp1 xtrm/xsgp2 xtrm/xpcp xtrm/xscp1 xtrm/xscp2 xtrm/xhp
          xtrm/xhn xtrm/xscn2 xtrm/xscn1 xtrm/xpcn xtrm/xsgn2 xtrm/xsgn1 xtrm/xp2n xtrm/xpsn
-         pmos_rest}
+         xtrm/xfp xtrm/xfr xtrm/xfn pmos_rest}
     }
     {
         {xtrm/xncp xtrm/xecp xtrm/xenp xtrm/xdcp xtrm/xedcp xtrm/xedfp xtrm/xna1 xtrm/xna2
          xtrm/xg1c xtrm/xnb2 xtrm/xnb1 xtrm/xedfn xtrm/xedcn xtrm/xdcn xtrm/xenn xtrm/xecn
          xtrm/xncn}
         {xtrm/xdl1 xtrm/xrp xtrm/xsb1 xtrm/xrt xtrm/xpa xtrm/xt xtrm/xpb xtrm/xmb3
-         xtrm/xfs xtrm/xrn xtrm/xfl1}
+         xtrm/xrn xtrm/xfl1}
     }
     {
-        {xtrm/xdl2 xtrm/xfl2 xtrm/xkb1 xtrm/xkb2 xtrm/xrs xtrm/xfr xtrm/xfp xtrm/xma1
-         xtrm/xma2 xtrm/xmb1 xtrm/xmb2 xtrm/xfn nmos_rest}
-        {xtrm/xbap xtrm/xrap xtrm/xrf xtrm/xran xtrm/xban}
+        {xtrm/xdl2 xtrm/xfl2 xtrm/xkb1 xtrm/xkb2 xtrm/xfs xtrm/xma1
+         xtrm/xma2 xtrm/xmb1 xtrm/xmb2 nmos_rest}
+        {xtrm/xbap xtrm/xrap xtrm/xrf xtrm/xrs xtrm/xran xtrm/xban}
     }
     {
         {xtrm/xsap xpre/xrp xpre/xmt xpre/xrn xtrm/xsan}

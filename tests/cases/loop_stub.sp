@@ -103,6 +103,8 @@ R57 trim_drive_b 0 1meg
 R58 settled 0 1meg
 R59 settled_b 0 1meg
 R60 bypass 0 1meg
+R61 pullp 0 1meg
+R62 pulln 0 1meg
 
 * error of the selected well
 Bselect select 0 v={v(pol)/v(vdd)}
