@@ -47,6 +47,11 @@ Vpinn vdd pinn_s 0
 Rpinn pinn_s pinn_l 1e15
 Lpinn pinn_l holdn 1e12
 
+* Coarse phase as a test condition: 1 ohm from the fine timer's ramp to vss holds the timer off,
+* so the averagers stay bypassed and the coarse stages stay on. At 1e15 ohm it is open.
+Rfine xdut.xtrm.fine_ramp fine_hold 1e15
+Vfine fine_hold 0 0
+
 * KLU, because with the default solver the first pinned point at -40 mV, ss_cold 1.08 V 0 C
 * still fails from scratch
 .option rshunt=1e12 klu
@@ -174,8 +179,10 @@ Lpinn pinn_l holdn 1e12
 
 .control
 set num_threads=1
-set offsets = ( 0.001 0.04 -0.001 -0.04 )
-set pols = ( 1 1 0 0 )
+* The last two cases hold the fine timer off and measure the coarse phase's loop at full trim.
+set offsets = ( 0.001 0.04 -0.001 -0.04 0.04 -0.04 )
+set pols = ( 1 1 0 0 1 0 )
+set coarse_cases = ( 0 0 0 0 1 1 )
 
 * nodes moved to the swept solution
 set nodeset_names = ( comp comp_n dummy dummy_n outp outn avp avn ea_a ea_b da g1 sp sn scp scn dfp dfn dcp dcn
@@ -203,9 +210,10 @@ set nodeset_nodes = ( comp xdut.xlat.comp_n xdut.xlat.dummy xdut.xlat.dummy_n xd
 + xdut.xlat.clock_b xdut.xlat.set xdut.xlat.set_b xdut.xlat.clear xdut.xlat.clear_b
 + xdut.xlat.qa xdut.xlat.qb xdut.xlat.da xdut.xlat.db xdut.xlat.ga xdut.xlat.gb done )
 let n = 1
-while n <= 4
+while n <= 6
   set offset_now = $offsets[$&n]
   set pol_now = $pols[$&n]
+  set coarse_now = $coarse_cases[$&n]
   alterparam offset = $offset_now
   alterparam polv = $pol_now
   let k = 1
@@ -213,7 +221,25 @@ while n <= 4
     alterparam nodeset_$nodeset_names[$&k] = {start_$nodeset_names[$&k]}
     let k = k + 1
   end
+
+  * the coarse phase's logic levels
+  if $coarse_now = 1
+    set fine_resistance = 1
+    alterparam nodeset_fine_ramp = 0
+    alterparam nodeset_fine = 0
+    alterparam nodeset_fine_b = {vdd}
+    alterparam nodeset_bypass = {vdd}
+    alterparam nodeset_coarse = {vdd}
+    alterparam nodeset_coarse_b = 0
+    alterparam nodeset_enpc = {polv*vdd}
+    alterparam nodeset_enpcb = {(1 - polv)*vdd}
+    alterparam nodeset_ennc = {(1 - polv)*vdd}
+    alterparam nodeset_enncb = {polv*vdd}
+  else
+    set fine_resistance = 1e15
+  end
   reset
+  alter rfine = $fine_resistance
   if $pol_now = 1
     set pin = vpinp
     set pin_resistor = rpinp
@@ -233,7 +259,15 @@ while n <= 4
   let pin_current = i($pin)
   let drop = -1
   meas dc drop when pin_current=0 cross=1
+
+  * The coarse stage's load may outpull it at every well level, or the reverse, so the coarse
+  * phase can lack an operating point. The case then prints no margin, which fails its row.
   if drop < 0
+    if $coarse_now = 1
+      echo "note: the coarse phase has no operating point between vdd and vdd - 0.6 V, so no margin"
+      let n = n + 1
+      continue
+    end
     echo "error: the pin current has no zero between vdd and vdd - 0.6 V"
     quit 1
   end
@@ -255,6 +289,7 @@ while n <= 4
   set settle_now = $&settle_from
   foreach sweep_from 0 $settle_now
     reset
+    alter rfine = $fine_resistance
     alter $pin_resistor = 1
     alter $pin dc = $drop_now
     dc $pin $sweep_from $stop_now $step_now
@@ -280,6 +315,7 @@ while n <= 4
 
   * voltage injection
   reset
+  alter rfine = $fine_resistance
   alter $pin_resistor = 1
   alter $pin dc = $drop_now
   ac dec 20 100 1g
@@ -302,10 +338,13 @@ while n <= 4
   end
   let forward = v($hold)/(v(xdut.xtrm.ea_a)-v(xdut.xtrm.ea_b))
   let erramp_gain_db = db(forward[0])
-  print erramp_gain_db
+  if $coarse_now = 0
+    print erramp_gain_db
+  end
 
   * current injection
   reset
+  alter rfine = $fine_resistance
   alter $pin_resistor = 1
   alter $pin dc = $drop_now
   alter vprobep acmag=0
@@ -351,13 +390,20 @@ while n <= 4
   * finite-gain share of the trim residual
   * The loop leaves offset/(1 + T), read at 100 Hz, which is below the first pole at every
   * corner. The specification gives this share 0.5 mV of the 1 mV that a trim may leave.
-  let gain_residual_mv = 1000*abs($offset_now)/mag(1 + loop_gain[0])
-  print dc_loop_gain_db gain_residual_mv
+  * The coarse phase leaves no residual of its own, since the fine phase follows it.
+  if $coarse_now = 0
+    let gain_residual_mv = 1000*abs($offset_now)/mag(1 + loop_gain[0])
+    print dc_loop_gain_db gain_residual_mv
+  else
+    let coarse_dc_loop_gain_db = dc_loop_gain_db
+    print coarse_dc_loop_gain_db
+  end
 
   * A loop whose gain stays below 1 has no crossover and so no phase margin. The case then
   * prints no margin and says so. Its gain residual is then at least half the offset, which
   * fails the residual row unless T is exactly +1. A gain above 1 that never falls to 1 below
   * 1 GHz stops the run.
+  * A coarse case without a crossover prints no margin either, and so fails its row.
   if magnitude[0] <= 1
     echo "note: loop gain below 1 at every frequency, no crossover and no phase margin"
   else
@@ -368,8 +414,14 @@ while n <= 4
       quit 1
     end
     meas ac phase_cross find phase when magnitude=1 fall=1
-    let phase_margin_deg = 180 + phase_cross
-    print crossover_hz phase_margin_deg
+    if $coarse_now = 0
+      let phase_margin_deg = 180 + phase_cross
+      print crossover_hz phase_margin_deg
+    else
+      let coarse_crossover_hz = crossover_hz
+      let coarse_phase_margin_deg = 180 + phase_cross
+      print coarse_crossover_hz coarse_phase_margin_deg
+    end
   end
   let n = n + 1
 end

@@ -1,8 +1,8 @@
 * Linear stand-in for the comparator in the loop deck, with a known loop gain
 * Each well's loop is error = offset - sense*(vdd - well), then an amplifier of DC gain gain
 * with poles pole1 and pole2 (Hz) that pulls the selected hold node down. The loop gain at DC is
-* gain*sense. The deck probes and nodesets nodes inside the comparator, so the stand-in keeps
-* their names as internal nodes.
+* gain*sense, or coarse*sense while the deck holds the fine timer's ramp at vss. The deck probes
+* and nodesets nodes inside the comparator, so the stand-in keeps their names as internal nodes.
 
 .subckt cparasitic a b c=1f
 C1 a b {c}
@@ -43,6 +43,7 @@ R1 tail 0 1meg
 .ends
 
 .subckt stub_trim vdd inp inn pol wellp welln holdp holdn gain=100 sense=1 pole1=1e3 pole2=1e6
++ coarse=10
 R1 sp 0 1meg
 R2 sn 0 1meg
 R3 scp 0 1meg
@@ -98,7 +99,7 @@ R52 enpb 0 1meg
 R53 ennb 0 1meg
 R54 waiting 0 1meg
 R55 ramp 0 1meg
-R56 fine_ramp 0 1meg
+R56 fine_ramp vdd 1meg
 R57 trim_drive_b 0 1meg
 R58 settled 0 1meg
 R59 settled_b 0 1meg
@@ -113,7 +114,9 @@ Eerror ea_a ea_b value={v(select)*(v(inp) - v(inn) - sense*(v(vdd) - v(wellp)))
 + + (1 - v(select))*(v(inn) - v(inp) - sense*(v(vdd) - v(welln)))}
 
 * two poles
-Epole ep1 0 value={gain*(v(ea_a) - v(ea_b))}
+* fine gain with the timer's ramp high, coarse gain with it held at vss
+Bfine fine_level 0 v={v(fine_ramp)/v(vdd)}
+Epole ep1 0 value={(gain*v(fine_level) + coarse*(1 - v(fine_level)))*(v(ea_a) - v(ea_b))}
 Rpole ep1 ep2 1k
 Cpole ep2 0 {1/(2*3.14159265358979*1k*pole1)}
 Ebuffer ep3 0 ep2 0 1
@@ -128,10 +131,11 @@ Rhold_n vdd holdn 1k
 .ends
 
 .subckt comparator vdd vss inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done wellp welln holdp holdn
-+ gain=100 sense=1 pole1=1e3 pole2=1e6
++ gain=100 sense=1 pole1=1e3 pole2=1e6 coarse=10
 Xpre stub_preamp
 Xlat stub_latch
 Xtrm vdd inp inn pol wellp welln holdp holdn stub_trim gain={gain} sense={sense} pole1={pole1} pole2={pole2}
++ coarse={coarse}
 Rout outp 0 1meg
 Rouf outn 0 1meg
 Rcomp comp 0 1meg
