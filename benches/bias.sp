@@ -26,6 +26,7 @@ Vmeasn outn 0 0
 
 .control
 set num_threads=1
+save i(vmeas) i(vmeasn) @n.xbias.xmns3.nsg13_lv_nmos[ids] @n.xbias.xmn1.nsg13_lv_nmos[ids]
 run
 let iu = abs(i(vmeas))*1e6
 let inu = abs(i(vmeasn))*1e6
@@ -44,7 +45,30 @@ let startup = t1
 if t2 > t1
   let startup = t2
 end
+
+* start-up device against the core branch at the end of each release
+let startup_device = abs(@n.xbias.xmns3.nsg13_lv_nmos[ids])
+let core_branch = abs(@n.xbias.xmn1.nsg13_lv_nmos[ids])
+meas tran kick1 find startup_device at=5u
+meas tran branch1 find core_branch at=5u
+meas tran kick2 find startup_device at=8u
+meas tran branch2 find core_branch at=8u
+let startup_fraction = kick1/branch1
+if kick2/branch2 > startup_fraction
+  let startup_fraction = kick2/branch2
+end
+let iref_low = ifinal1
+if ifinal2 < ifinal1
+  let iref_low = ifinal2
+end
+let iref_high = ifinal1
+if ifinal2 > ifinal1
+  let iref_high = ifinal2
+end
 echo "startup_ns = $&startup"
+echo "startup_fraction = $&startup_fraction"
 echo "iref_ua = $&ifinal2"
+echo "iref_low_ua = $&iref_low"
+echo "iref_high_ua = $&iref_high"
 .endc
 .end

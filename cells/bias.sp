@@ -23,7 +23,7 @@ XMN3 vbn vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ one NMOS unit, diode
 * start-up
 XMPS1 sense_supply pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ cuts the sense current in power-down
 XMPS2 sense vss sense_supply vdd sg13_lv_pmos w=0.3u l=10u ng=1 $ weak pull-up, about 1 uA at most
-XMNS1 sense gate vss vss sg13_lv_nmos w=1u l=0.5u ng=1 $ overpowers the pull-up once the core is on
+XMNS1 sense gate vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ overpowers the pull-up once the core is on
 XMNS2 sense pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ start-up off in power-down
 XMNS3 vbp sense gate vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ kicks the core out of its zero state
 
