@@ -48,7 +48,9 @@ Rpinn pinn_s pinn_l 1e15
 Lpinn pinn_l holdn 1e12
 
 * Coarse phase as a test condition: 1 ohm from the fine timer's ramp to vss holds the timer off,
-* so the averagers stay bypassed and the coarse stages stay on. At 1e15 ohm it is open.
+* so the averagers stay bypassed and the coarse stages stay on. At 1e15 ohm it is open. The
+* coarse cases also pin the other well at vdd, where the coarse phase starts it, because that
+* well is outside the loop and its reference copy outpulls its load at ff_hot and 0 C.
 Rfine xdut.xtrm.fine_ramp fine_hold 1e15
 Vfine fine_hold 0 0
 
@@ -243,13 +245,16 @@ while n <= 6
   if $pol_now = 1
     set pin = vpinp
     set pin_resistor = rpinp
+    set other_resistor = rpinn
     set hold = holdp
   else
     set pin = vpinn
     set pin_resistor = rpinn
+    set other_resistor = rpinp
     set hold = holdn
   end
   alter $pin_resistor = 1
+  alter $other_resistor = $fine_resistance
 
   * pin current against well drop
   * The pinned well is swept down from vdd, so every point is an open-loop solution that
@@ -291,6 +296,7 @@ while n <= 6
     reset
     alter rfine = $fine_resistance
     alter $pin_resistor = 1
+    alter $other_resistor = $fine_resistance
     alter $pin dc = $drop_now
     dc $pin $sweep_from $stop_now $step_now
     let last = length(i($pin)) - 1
@@ -317,6 +323,7 @@ while n <= 6
   reset
   alter rfine = $fine_resistance
   alter $pin_resistor = 1
+  alter $other_resistor = $fine_resistance
   alter $pin dc = $drop_now
   ac dec 20 100 1g
   set first = $curplot
@@ -346,6 +353,7 @@ while n <= 6
   reset
   alter rfine = $fine_resistance
   alter $pin_resistor = 1
+  alter $other_resistor = $fine_resistance
   alter $pin dc = $drop_now
   alter vprobep acmag=0
   alter vproben acmag=0

@@ -54,9 +54,11 @@ Xdut vdd 0 inp inn vbp vbn strobe pol trim_amp trim_drive pd comp done wellp wel
 XLC comp 0 cparasitic c=12f
 XLD done 0 cparasitic c=12f
 
-* Trapezoidal at reltol 1e-3 moved no residual by more than 0.04 mV against gear at 1e-4, in
-* 53% of the CPU (ten cases at ss 1.08 V 105 C on the extracted core)
-.option reltol=1e-3 method=trap
+* Gear at reltol 1e-3, because trapezoidal integration rang at a detect strobe until the
+* timestep collapsed (ff 1.32 V 0 C at -1 mV, and tt 1.32 V 105 C at 0 mV even with xmu = 0.45).
+* On those cases gear took about 13% more CPU than damped trapezoidal and moved the residual
+* by at most 0.01 mV.
+.option reltol=1e-3 method=gear
 
 .control
 set num_threads=1

@@ -49,12 +49,12 @@ XDL3 vdd vss ramp settled_b comparator_inv
 XDL4 vdd vss settled_b settled comparator_inv
 
 * coarse phase timer
-* For the first 190 to 740 ns the averagers are bypassed and the coarse output stages help,
+* Until this timer runs out the averagers are bypassed and the coarse output stages help,
 * so the large move ends without the overshoot that the averager's lag gives while the
 * amplifier is saturated. The fine loop, with the averagers, then settles the last mV.
 XFL1 fine_ramp vbp vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
 XFL2 fine_ramp eab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the ramp between trims
-XFLC fine_ramp vss cap_cmim w=23u l=23u $ 0.8 pF, long enough for the coarse move at ff 1.08 V 105 C
+XFLC fine_ramp vss cap_cmim w=28u l=28u $ 1.2 pF, so the coarse move ends at ff 1.08 V 105 C even with XCL's lower gain
 XFL3 vdd vss fine_ramp fine_b comparator_inv
 XFL4 vdd vss fine_b fine comparator_inv
 
@@ -90,6 +90,10 @@ XNA2 da da dam vss sg13_lv_nmos w=16u l=1u ng=1 $ eight times the lower device's
 XNB1 g1m da vss vss sg13_lv_nmos w=8u l=4u ng=1 $ matches
 XNB2 g1 da g1m vss sg13_lv_nmos w=16u l=1u ng=1 $ matches
 XG1C g1 settled_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ holds the output transistors off until the mirror has charged
+* In the coarse phase the coarse transistors' gm put the loop's crossover above the pole at
+* g1, with 12 to 26 degrees of margin. A long switch from g1 to da lowers g1's impedance while
+* coarse is high and leaves the fine phase alone.
+XCL g1 coarse da vss sg13_lv_nmos w=0.15u l=15u ng=1 $ about 1 Mohm, enough for 55 degrees at ff 1.32 V 105 C
 XDAC da eab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ clears da when the amplifier stops, so the reference copies turn off with g1 at the hold
 
 * load bias from a replica of the fine output transistor at g1 = da

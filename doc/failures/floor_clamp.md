@@ -46,20 +46,26 @@ C on the schematic). The ±40 mV cases moved by at most 0.04 mV on the schematic
 
 ## Figures of the present cell
 
-`signoff sim signoff/awasar.toml trim --corner CORNER -j 1`, extracted, all four supply and
-temperature points at each corner. The forward bias is the largest over all 15 cases, and the
-well less the floor is the smallest.
+`signoff sim signoff/awasar.toml trim --corner CORNER -j 1`, extracted, with the coarse-phase
+load XCL and the 1.2 pF timer of `coarse_loop.md` in the cell. The forward bias is the largest
+over all 15 cases, and the well less the floor is the smallest.
 
 | Corner, vdd, temp | Forward bias (V) | Well less floor (V) |
 |---|---|---|
-| ss_cold, 1.08 V, 0 C | 0.306 | 0.021 |
-| ss_cold, 1.08 V, 105 C | 0.263 | 0.049 |
-| ss_cold, 1.32 V, 0 C | 0.336 | 0.026 |
-| ss_cold, 1.32 V, 105 C | 0.317 | 0.025 |
-| ff_hot, 1.08 V, 0 C | 0.333 | -0.033 |
-| ff_hot, 1.08 V, 105 C | 0.215 | 0.063 |
-| ff_hot, 1.32 V, 0 C | 0.365 | -0.035 |
-| ff_hot, 1.32 V, 105 C | 0.269 | 0.042 |
+| tt, 1.08 V, 0 C | 0.308 | 0.005 |
+| tt, 1.08 V, 105 C | 0.286 | 0.007 |
+| tt, 1.32 V, 0 C | 0.330 | 0.014 |
+| tt, 1.32 V, 105 C | 0.334 | -0.013 |
+| ss_cold, 1.08 V, 0 C | 0.304 | 0.024 |
+| ss_cold, 1.08 V, 105 C | 0.292 | 0.018 |
+| ss_cold, 1.32 V, 0 C | 0.332 | 0.028 |
+| ss_cold, 1.32 V, 105 C | 0.335 | 0.005 |
+| ff_hot, 1.08 V, 0 C | 0.331 | -0.032 |
+| ff_hot, 1.08 V, 105 C | 0.268 | 0.007 |
+| ff_hot, 1.32 V, 0 C | 0.357 | -0.029 |
+| ff_hot, 1.32 V, 105 C | 0.321 | -0.017 |
 
-The largest forward bias, 0.365 V at ff 1.32 V 0 C, comes 3 ns after trim_amp falls, when vbp
-steps and the preamplifier's tail rises by about 30 mV while the well is held at the floor.
+The largest forward bias comes just after trim_amp falls, when vbp steps and the
+preamplifier's tail rises by about 30 mV while the well is held at the floor. A hand run of the
+deck on the schematic, with the divider's lower part still 46 um long, put the peak of 0.370 V
+at ff 1.32 V 0 C 3 ns after the amplifier stops.

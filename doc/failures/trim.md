@@ -571,3 +571,8 @@ low-gain stage that drives the coarse transistors directly, so that the coarse m
 the zero crossing instead of 80 ns after it. A timer that tracks the coarse transistor's
 strength rather than the bias current would remove the shortfall at ff 1.08 V 105 C without a
 latch, which the loop bench's operating point cannot tolerate.
+
+Since then the coarse phase has its own damping (XCL, a switch from g1 to da that coarse turns
+on) and a longer timer (XFLC 1.2 pF), which `coarse_loop.md` describes. The coarse move now
+stops near its target without ringing, and trim_residual holds at all 12 points (0.647 mV at
+worst, ss 1.32 V 0 C, extracted).
