@@ -47,6 +47,13 @@ Vpinn vdd pinn_s 0
 Rpinn pinn_s pinn_l 1e15
 Lpinn pinn_l holdn 1e12
 
+* Coarse phase as a test condition: 1 ohm from the fine timer's ramp to vss holds the timer off,
+* so the averagers stay bypassed and the coarse stages stay on. At 1e15 ohm it is open. The
+* coarse cases also pin the other well at vdd, where the coarse phase starts it, because that
+* well is outside the loop and its reference copy outpulls its load at ff_hot and 0 C.
+Rfine xdut.xtrm.fine_ramp fine_hold 1e15
+Vfine fine_hold 0 0
+
 * KLU, because with the default solver the first pinned point at -40 mV, ss_cold 1.08 V 0 C
 * still fails from scratch
 .option rshunt=1e12 klu
@@ -65,7 +72,8 @@ Lpinn pinn_l holdn 1e12
 .param start_preamp_tail={vdd - 0.44} start_tail={vdd - 0.3} start_vdde={vdd} start_dam=0.1
 .param start_g1m=0.1 start_sap=0.25 start_san=0.25 start_gpp={vdd - 0.4} start_gpn={vdd - 0.4}
 .param start_gcp={vdd} start_gcn={vdd} start_loadp={vdd} start_loadn={vdd}
-.param start_csr={vdd - 0.4} start_floor=0.5 start_vfg={vdd - 0.4} start_bias_pdb={vdd}
+.param start_pullp=0.5 start_pulln=0.5
+.param start_csr={vdd - 0.3} start_floor=0.6 start_vfg=0.1 start_bias_pdb={vdd}
 .param start_bias_gate=0.37 start_bias_source=0.07 start_bias_sense=0.8 start_bias_supply={vdd}
 .param start_ennc=0 start_released_b=0 start_released={vdd} start_fine={vdd} start_fine_b=0
 .param start_ea={vdd} start_trackb=0 start_track={vdd} start_coarse_b={vdd} start_coarse=0
@@ -94,6 +102,7 @@ Lpinn pinn_l holdn 1e12
 .param nodeset_sap={start_sap} nodeset_san={start_san} nodeset_gpp={start_gpp}
 .param nodeset_gpn={start_gpn} nodeset_gcp={start_gcp} nodeset_gcn={start_gcn}
 .param nodeset_loadp={start_loadp} nodeset_loadn={start_loadn} nodeset_csr={start_csr}
+.param nodeset_pullp={start_pullp} nodeset_pulln={start_pulln}
 .param nodeset_floor={start_floor} nodeset_vfg={start_vfg} nodeset_bias_pdb={start_bias_pdb}
 .param nodeset_bias_gate={start_bias_gate} nodeset_bias_source={start_bias_source}
 .param nodeset_bias_sense={start_bias_sense} nodeset_bias_supply={start_bias_supply}
@@ -136,6 +145,7 @@ Lpinn pinn_l holdn 1e12
 .nodeset v(xdut.xtrm.gpp)={nodeset_gpp} v(xdut.xtrm.gpn)={nodeset_gpn}
 .nodeset v(xdut.xtrm.gcp)={nodeset_gcp} v(xdut.xtrm.gcn)={nodeset_gcn}
 .nodeset v(xdut.xtrm.loadp)={nodeset_loadp} v(xdut.xtrm.loadn)={nodeset_loadn}
+.nodeset v(xdut.xtrm.pullp)={nodeset_pullp} v(xdut.xtrm.pulln)={nodeset_pulln}
 .nodeset v(xdut.xtrm.csr)={nodeset_csr} v(xdut.xtrm.floor)={nodeset_floor}
 .nodeset v(xdut.xtrm.vfg)={nodeset_vfg} v(xbias.pdb)={nodeset_bias_pdb}
 .nodeset v(xbias.gate)={nodeset_bias_gate} v(xbias.source)={nodeset_bias_source}
@@ -171,13 +181,15 @@ Lpinn pinn_l holdn 1e12
 
 .control
 set num_threads=1
-set offsets = ( 0.001 0.04 -0.001 -0.04 )
-set pols = ( 1 1 0 0 )
+* The last two cases hold the fine timer off and measure the coarse phase's loop at full trim.
+set offsets = ( 0.001 0.04 -0.001 -0.04 0.04 -0.04 )
+set pols = ( 1 1 0 0 1 0 )
+set coarse_cases = ( 0 0 0 0 1 1 )
 
 * nodes moved to the swept solution
 set nodeset_names = ( comp comp_n dummy dummy_n outp outn avp avn ea_a ea_b da g1 sp sn scp scn dfp dfn dcp dcn
 + vbp2 vbp vbn holdp holdn wellp welln latch_tail latch_tail2 preamp_tail tail vdde dam g1m sap
-+ san gpp gpn gcp gcn loadp loadn csr floor vfg bias_pdb bias_gate bias_source bias_sense
++ san gpp gpn gcp gcn loadp loadn pullp pulln csr floor vfg bias_pdb bias_gate bias_source bias_sense
 + bias_supply ennc released_b released fine fine_b ea trackb track coarse_b coarse enpc enpcb
 + enncb drive_b drive polb eab hold_off trim_amp_b kick_sink kick enp enn enpb ennb waiting
 + ramp fine_ramp trim_drive_b settled settled_b bypass latch_clock latch_clock_b latch_set
@@ -189,7 +201,7 @@ set nodeset_nodes = ( comp xdut.xlat.comp_n xdut.xlat.dummy xdut.xlat.dummy_n xd
 + xdut.xtrm.dcn xdut.xtrm.vbp2 vbp vbn holdp holdn wellp welln xdut.xlat.tail xdut.xlat.tail2
 + xdut.xpre.tail xdut.xtrm.tail xdut.xtrm.vdde xdut.xtrm.dam xdut.xtrm.g1m xdut.xtrm.sap
 + xdut.xtrm.san xdut.xtrm.gpp xdut.xtrm.gpn xdut.xtrm.gcp xdut.xtrm.gcn xdut.xtrm.loadp
-+ xdut.xtrm.loadn xdut.xtrm.csr xdut.xtrm.floor xdut.xtrm.vfg xbias.pdb xbias.gate xbias.source
++ xdut.xtrm.loadn xdut.xtrm.pullp xdut.xtrm.pulln xdut.xtrm.csr xdut.xtrm.floor xdut.xtrm.vfg xbias.pdb xbias.gate xbias.source
 + xbias.sense xbias.sense_supply xdut.xtrm.ennc xdut.xtrm.released_b xdut.xtrm.released
 + xdut.xtrm.fine xdut.xtrm.fine_b xdut.xtrm.ea xdut.xtrm.trackb xdut.xtrm.track
 + xdut.xtrm.coarse_b xdut.xtrm.coarse xdut.xtrm.enpc xdut.xtrm.enpcb xdut.xtrm.enncb
@@ -200,27 +212,49 @@ set nodeset_nodes = ( comp xdut.xlat.comp_n xdut.xlat.dummy xdut.xlat.dummy_n xd
 + xdut.xlat.clock_b xdut.xlat.set xdut.xlat.set_b xdut.xlat.clear xdut.xlat.clear_b
 + xdut.xlat.qa xdut.xlat.qb xdut.xlat.da xdut.xlat.db xdut.xlat.ga xdut.xlat.gb done )
 let n = 1
-while n <= 4
+while n <= 6
   set offset_now = $offsets[$&n]
   set pol_now = $pols[$&n]
+  set coarse_now = $coarse_cases[$&n]
   alterparam offset = $offset_now
   alterparam polv = $pol_now
   let k = 1
-  while k <= 95
+  while k <= 97
     alterparam nodeset_$nodeset_names[$&k] = {start_$nodeset_names[$&k]}
     let k = k + 1
   end
+
+  * the coarse phase's logic levels
+  if $coarse_now = 1
+    set fine_resistance = 1
+    alterparam nodeset_fine_ramp = 0
+    alterparam nodeset_fine = 0
+    alterparam nodeset_fine_b = {vdd}
+    alterparam nodeset_bypass = {vdd}
+    alterparam nodeset_coarse = {vdd}
+    alterparam nodeset_coarse_b = 0
+    alterparam nodeset_enpc = {polv*vdd}
+    alterparam nodeset_enpcb = {(1 - polv)*vdd}
+    alterparam nodeset_ennc = {(1 - polv)*vdd}
+    alterparam nodeset_enncb = {polv*vdd}
+  else
+    set fine_resistance = 1e15
+  end
   reset
+  alter rfine = $fine_resistance
   if $pol_now = 1
     set pin = vpinp
     set pin_resistor = rpinp
+    set other_resistor = rpinn
     set hold = holdp
   else
     set pin = vpinn
     set pin_resistor = rpinn
+    set other_resistor = rpinp
     set hold = holdn
   end
   alter $pin_resistor = 1
+  alter $other_resistor = $fine_resistance
 
   * pin current against well drop
   * The pinned well is swept down from vdd, so every point is an open-loop solution that
@@ -230,7 +264,15 @@ while n <= 4
   let pin_current = i($pin)
   let drop = -1
   meas dc drop when pin_current=0 cross=1
+
+  * The coarse stage's load may outpull it at every well level, or the reverse, so the coarse
+  * phase can lack an operating point. The case then prints no margin, which fails its row.
   if drop < 0
+    if $coarse_now = 1
+      echo "note: the coarse phase has no operating point between vdd and vdd - 0.6 V, so no margin"
+      let n = n + 1
+      continue
+    end
     echo "error: the pin current has no zero between vdd and vdd - 0.6 V"
     quit 1
   end
@@ -252,12 +294,14 @@ while n <= 4
   set settle_now = $&settle_from
   foreach sweep_from 0 $settle_now
     reset
+    alter rfine = $fine_resistance
     alter $pin_resistor = 1
+    alter $other_resistor = $fine_resistance
     alter $pin dc = $drop_now
     dc $pin $sweep_from $stop_now $step_now
     let last = length(i($pin)) - 1
     let k = 1
-    while k <= 95
+    while k <= 97
       let swept = v($nodeset_nodes[$&k])[$&last]
       set value = $&swept
       alterparam nodeset_$nodeset_names[$&k] = $value
@@ -277,7 +321,9 @@ while n <= 4
 
   * voltage injection
   reset
+  alter rfine = $fine_resistance
   alter $pin_resistor = 1
+  alter $other_resistor = $fine_resistance
   alter $pin dc = $drop_now
   ac dec 20 100 1g
   set first = $curplot
@@ -299,11 +345,15 @@ while n <= 4
   end
   let forward = v($hold)/(v(xdut.xtrm.ea_a)-v(xdut.xtrm.ea_b))
   let erramp_gain_db = db(forward[0])
-  print erramp_gain_db
+  if $coarse_now = 0
+    print erramp_gain_db
+  end
 
   * current injection
   reset
+  alter rfine = $fine_resistance
   alter $pin_resistor = 1
+  alter $other_resistor = $fine_resistance
   alter $pin dc = $drop_now
   alter vprobep acmag=0
   alter vproben acmag=0
@@ -348,13 +398,20 @@ while n <= 4
   * finite-gain share of the trim residual
   * The loop leaves offset/(1 + T), read at 100 Hz, which is below the first pole at every
   * corner. The specification gives this share 0.5 mV of the 1 mV that a trim may leave.
-  let gain_residual_mv = 1000*abs($offset_now)/mag(1 + loop_gain[0])
-  print dc_loop_gain_db gain_residual_mv
+  * The coarse phase leaves no residual of its own, since the fine phase follows it.
+  if $coarse_now = 0
+    let gain_residual_mv = 1000*abs($offset_now)/mag(1 + loop_gain[0])
+    print dc_loop_gain_db gain_residual_mv
+  else
+    let coarse_dc_loop_gain_db = dc_loop_gain_db
+    print coarse_dc_loop_gain_db
+  end
 
   * A loop whose gain stays below 1 has no crossover and so no phase margin. The case then
   * prints no margin and says so. Its gain residual is then at least half the offset, which
   * fails the residual row unless T is exactly +1. A gain above 1 that never falls to 1 below
   * 1 GHz stops the run.
+  * A coarse case without a crossover prints no margin either, and so fails its row.
   if magnitude[0] <= 1
     echo "note: loop gain below 1 at every frequency, no crossover and no phase margin"
   else
@@ -365,8 +422,14 @@ while n <= 4
       quit 1
     end
     meas ac phase_cross find phase when magnitude=1 fall=1
-    let phase_margin_deg = 180 + phase_cross
-    print crossover_hz phase_margin_deg
+    if $coarse_now = 0
+      let phase_margin_deg = 180 + phase_cross
+      print crossover_hz phase_margin_deg
+    else
+      let coarse_crossover_hz = crossover_hz
+      let coarse_phase_margin_deg = 180 + phase_cross
+      print coarse_crossover_hz coarse_phase_margin_deg
+    end
   end
   let n = n + 1
 end

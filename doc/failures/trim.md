@@ -51,9 +51,10 @@ at the read in mV):
 | mirror at three quarters and at half width | 1.43 / -1.09, 0.02 / 0.09 | 2.34 / -1.88, 6.33 / -5.27 | half width takes g1's headroom at ff 1.08 V |
 | half-width mirror with a latch that holds the coarse phase until g1 falls (XFL5, XGL), whole trim bench | 0.97 / -1.03 | 0.42 / -0.56 | best trim (1.21 mV at worst over the twelve points, at ss 1.32 V 0 C), not kept: loop margin 36.7 degrees at ss 1.32 V 0 C and six loop points lost operating points (`signoff run signoff/comparator.toml`) |
 
-The next step is a coarse drive without the first stage's lag, for example a small low-gain
-stage that drives the coarse transistors directly, and a coarse timer that tracks the coarse
-transistor's strength rather than the bias current.
+The coarse phase now has its own damping (XCL, a switch from g1 to da that coarse turns on) and
+a longer timer (XFLC 1.2 pF), which `coarse_loop.md` describes. The coarse move stops near its
+target without ringing, and trim_residual holds at all 12 points (0.647 mV at worst at ss 1.32 V
+0 C, `signoff sim signoff/awasar.toml trim --corner ss_cold`, extracted).
 
 ## Loop bench operating point
 
