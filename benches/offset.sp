@@ -17,7 +17,7 @@
 .param tdecide={tdetect + detect_clocks*tclk}
 .param thold={tdecide + trim_clocks*tclk}
 .param tready={thold + 2*tclk}
-.param tafter={tready + 10*tclk}
+.param tafter={tready + 2*tclk}
 .param tstop={tafter + search_clocks*tclk + 2*tclk}
 .csparam tclk={tclk}
 .csparam tdetect={tdetect}

@@ -1,4 +1,4 @@
-* awasar ramp: wake from power-down, then a 16-step full-scale DC ramp
+* awasar ramp: wake from power-down, a first code at mid-scale, then a 16-step full-scale DC ramp
 .include ../cells/adc.sp
 .include controller.inc
 
@@ -13,7 +13,11 @@
 .param twake={trelease + (3 + bias_clocks + detect_clocks + trim_clocks + hold_clocks)*tclk}
 * input moves in the middle of the decisions of the conversion before
 .param tstep={twake - 5*tclk}
-.param tstop={twake + 16*tconv + 3*tclk}
+.param tstop={twake + 17*tconv + 3*tclk}
+
+* The first code after the wake converts x8 and is compared with x8's own conversion later in the
+* ramp, because vbp and the held wells are least settled in it. A first point at 0.25 cannot fail low.
+.param xfirst=128.25
 
 * ramp points: x = 16k + 0.25 for k = 0 to 14, then 255.75
 .param x0=0.25 x1=16.25 x2=32.25 x3=48.25 x4=64.25 x5=80.25 x6=96.25 x7=112.25
@@ -36,25 +40,25 @@ Vpd pd_source 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+100p} 0)
 Rpd pd_source pd 50
 
 * inputs
-Vinp vinp_source 0 pwl(0 0 {tramp} {vp(x0)}
-+ {tstep+1*tconv} {vp(x0)} {tstep+1*tconv+100p} {vp(x1)} {tstep+2*tconv} {vp(x1)} {tstep+2*tconv+100p} {vp(x2)}
-+ {tstep+3*tconv} {vp(x2)} {tstep+3*tconv+100p} {vp(x3)} {tstep+4*tconv} {vp(x3)} {tstep+4*tconv+100p} {vp(x4)}
-+ {tstep+5*tconv} {vp(x4)} {tstep+5*tconv+100p} {vp(x5)} {tstep+6*tconv} {vp(x5)} {tstep+6*tconv+100p} {vp(x6)}
-+ {tstep+7*tconv} {vp(x6)} {tstep+7*tconv+100p} {vp(x7)} {tstep+8*tconv} {vp(x7)} {tstep+8*tconv+100p} {vp(x8)}
-+ {tstep+9*tconv} {vp(x8)} {tstep+9*tconv+100p} {vp(x9)} {tstep+10*tconv} {vp(x9)} {tstep+10*tconv+100p} {vp(x10)}
-+ {tstep+11*tconv} {vp(x10)} {tstep+11*tconv+100p} {vp(x11)} {tstep+12*tconv} {vp(x11)} {tstep+12*tconv+100p} {vp(x12)}
-+ {tstep+13*tconv} {vp(x12)} {tstep+13*tconv+100p} {vp(x13)} {tstep+14*tconv} {vp(x13)} {tstep+14*tconv+100p} {vp(x14)}
-+ {tstep+15*tconv} {vp(x14)} {tstep+15*tconv+100p} {vp(x15)})
+Vinp vinp_source 0 pwl(0 0 {tramp} {vp(xfirst)}
++ {tstep+1*tconv} {vp(xfirst)} {tstep+1*tconv+100p} {vp(x0)} {tstep+2*tconv} {vp(x0)} {tstep+2*tconv+100p} {vp(x1)}
++ {tstep+3*tconv} {vp(x1)} {tstep+3*tconv+100p} {vp(x2)} {tstep+4*tconv} {vp(x2)} {tstep+4*tconv+100p} {vp(x3)}
++ {tstep+5*tconv} {vp(x3)} {tstep+5*tconv+100p} {vp(x4)} {tstep+6*tconv} {vp(x4)} {tstep+6*tconv+100p} {vp(x5)}
++ {tstep+7*tconv} {vp(x5)} {tstep+7*tconv+100p} {vp(x6)} {tstep+8*tconv} {vp(x6)} {tstep+8*tconv+100p} {vp(x7)}
++ {tstep+9*tconv} {vp(x7)} {tstep+9*tconv+100p} {vp(x8)} {tstep+10*tconv} {vp(x8)} {tstep+10*tconv+100p} {vp(x9)}
++ {tstep+11*tconv} {vp(x9)} {tstep+11*tconv+100p} {vp(x10)} {tstep+12*tconv} {vp(x10)} {tstep+12*tconv+100p} {vp(x11)}
++ {tstep+13*tconv} {vp(x11)} {tstep+13*tconv+100p} {vp(x12)} {tstep+14*tconv} {vp(x12)} {tstep+14*tconv+100p} {vp(x13)}
++ {tstep+15*tconv} {vp(x13)} {tstep+15*tconv+100p} {vp(x14)} {tstep+16*tconv} {vp(x14)} {tstep+16*tconv+100p} {vp(x15)})
 Rinp vinp_source vinp 100
-Vinn vinn_source 0 pwl(0 0 {tramp} {vn(x0)}
-+ {tstep+1*tconv} {vn(x0)} {tstep+1*tconv+100p} {vn(x1)} {tstep+2*tconv} {vn(x1)} {tstep+2*tconv+100p} {vn(x2)}
-+ {tstep+3*tconv} {vn(x2)} {tstep+3*tconv+100p} {vn(x3)} {tstep+4*tconv} {vn(x3)} {tstep+4*tconv+100p} {vn(x4)}
-+ {tstep+5*tconv} {vn(x4)} {tstep+5*tconv+100p} {vn(x5)} {tstep+6*tconv} {vn(x5)} {tstep+6*tconv+100p} {vn(x6)}
-+ {tstep+7*tconv} {vn(x6)} {tstep+7*tconv+100p} {vn(x7)} {tstep+8*tconv} {vn(x7)} {tstep+8*tconv+100p} {vn(x8)}
-+ {tstep+9*tconv} {vn(x8)} {tstep+9*tconv+100p} {vn(x9)} {tstep+10*tconv} {vn(x9)} {tstep+10*tconv+100p} {vn(x10)}
-+ {tstep+11*tconv} {vn(x10)} {tstep+11*tconv+100p} {vn(x11)} {tstep+12*tconv} {vn(x11)} {tstep+12*tconv+100p} {vn(x12)}
-+ {tstep+13*tconv} {vn(x12)} {tstep+13*tconv+100p} {vn(x13)} {tstep+14*tconv} {vn(x13)} {tstep+14*tconv+100p} {vn(x14)}
-+ {tstep+15*tconv} {vn(x14)} {tstep+15*tconv+100p} {vn(x15)})
+Vinn vinn_source 0 pwl(0 0 {tramp} {vn(xfirst)}
++ {tstep+1*tconv} {vn(xfirst)} {tstep+1*tconv+100p} {vn(x0)} {tstep+2*tconv} {vn(x0)} {tstep+2*tconv+100p} {vn(x1)}
++ {tstep+3*tconv} {vn(x1)} {tstep+3*tconv+100p} {vn(x2)} {tstep+4*tconv} {vn(x2)} {tstep+4*tconv+100p} {vn(x3)}
++ {tstep+5*tconv} {vn(x3)} {tstep+5*tconv+100p} {vn(x4)} {tstep+6*tconv} {vn(x4)} {tstep+6*tconv+100p} {vn(x5)}
++ {tstep+7*tconv} {vn(x5)} {tstep+7*tconv+100p} {vn(x6)} {tstep+8*tconv} {vn(x6)} {tstep+8*tconv+100p} {vn(x7)}
++ {tstep+9*tconv} {vn(x7)} {tstep+9*tconv+100p} {vn(x8)} {tstep+10*tconv} {vn(x8)} {tstep+10*tconv+100p} {vn(x9)}
++ {tstep+11*tconv} {vn(x9)} {tstep+11*tconv+100p} {vn(x10)} {tstep+12*tconv} {vn(x10)} {tstep+12*tconv+100p} {vn(x11)}
++ {tstep+13*tconv} {vn(x11)} {tstep+13*tconv+100p} {vn(x12)} {tstep+14*tconv} {vn(x12)} {tstep+14*tconv+100p} {vn(x13)}
++ {tstep+15*tconv} {vn(x13)} {tstep+15*tconv+100p} {vn(x14)} {tstep+16*tconv} {vn(x14)} {tstep+16*tconv+100p} {vn(x15)})
 Rinn vinn_source vinn 100
 
 * the macro and its controller
@@ -80,7 +84,7 @@ Cready ready 0 20f
 .option reltol=1e-3 method=trap klu
 .tran 1n {tstop}
 .save v(vdd) v(pd) v(valid) v(ready) v(sample) v(vinp_source) v(vinn_source) v(vref_source) v(vcm_source)
-+ v(wellp) v(welln) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ v(wellp) v(welln) v(xadc.vbp) v(xadc.strobe) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + i(vdd) i(vref) i(vcm)
 
 .control
@@ -93,7 +97,7 @@ let charge_vcm = integ(i(vcm))
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(vdd) v(pd) v(valid) v(ready) v(sample) v(vinp_source) v(vinn_source) v(vref_source) v(vcm_source)
-+ v(wellp) v(welln) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
++ v(wellp) v(welln) v(xadc.vbp) v(xadc.strobe) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 + charge_vdd charge_vref charge_vcm
 .endc
 .end

@@ -1,5 +1,5 @@
 * averagers, error amplifier, output and reference stages, floor clamp
-.subckt comparator_trim vdd vss inp inn outp outn vbp vbn pol trim_amp trim_drive pd holdp holdn
+.subckt comparator_trim vdd vss inp inn outp outn vbn pol trim_amp trim_drive pd holdp holdn
 
 * controls
 XC1 vdd vss pol polb comparator_inv
@@ -42,7 +42,7 @@ XC26 vdd vss coarse coarse_b comparator_inv
 * The output stages start about 100 ns after the amplifier, once its mirror has charged.
 * Until then g1 is held low. Otherwise g1 rises while da charges, the output transistors
 * share the well's charge with their floating sources, and every trim starts with a pull-down.
-XDL1 ramp vbp vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
+XDL1 ramp vbpt vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
 XDL2 ramp eab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the ramp between trims
 XDLC ramp vss cap_cmim w=7u l=7u $ 73 fF
 XDL3 vdd vss ramp settled_b comparator_inv
@@ -52,7 +52,7 @@ XDL4 vdd vss settled_b settled comparator_inv
 * For the first 190 to 740 ns the averagers are bypassed and the coarse output stages help,
 * so the large move ends without the overshoot that the averager's lag gives while the
 * amplifier is saturated. The fine loop, with the averagers, then settles the last mV.
-XFL1 fine_ramp vbp vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
+XFL1 fine_ramp vbpt vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
 XFL2 fine_ramp eab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the ramp between trims
 XFLC fine_ramp vss cap_cmim w=23u l=23u $ 0.8 pF, long enough for the coarse move at ff 1.08 V 105 C
 XFL3 vdd vss fine_ramp fine_b comparator_inv
@@ -74,13 +74,21 @@ XMA2 ea_a polb avp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC curr
 XMB1 ea_b pol avp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC current
 XMB2 ea_b polb avn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC current
 
+* own bias leg
+* The current sources hang on vbpt, not on vbp. When XSB1 opens at the end of the hold, their
+* gates' charge lands on vbpt, and vbp, which sets the preamplifier's tail for the first code
+* after ready, stays where it was. The leg runs whenever the bias does.
+XTBP vbpt vbpt vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ one PMOS unit as a diode, vbpt at vbp's level
+XTBN vbpt vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ one NMOS unit, 10 uA
+XTBC vbpt vss cap_cmim w=12u l=12u $ 0.2 pF to vss, about the sources' gate capacitance
+
 * supply gating
-* The current sources keep their gates on vbp and lose their supply instead. Gating vbp
-* itself dumps the gates' charge into the bias, which then takes 300 ns to recover at ss_cold.
+* The current sources keep their gates on vbpt and lose their supply instead. Gating the bias
+* itself dumps the gates' charge into it, which then takes 300 ns to recover at ss_cold.
 XSB1 vdde eab vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ under 20 mV drop with the trim running
 
 * first stage
-XT tail vbp vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units, so g1 lags the coarse phase by less and it overshoots less
+XT tail vbpt vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units, so g1 lags the coarse phase by less and it overshoots less
 XPA da ea_a tail vdd sg13_lv_pmos w=8u l=2u ng=1 $ long for gain, 0.6 mV sigma a device
 XPB g1 ea_b tail vdd sg13_lv_pmos w=8u l=2u ng=1 $ matches
 * self-cascoded mirror: the wide upper device keeps the long lower one near the edge of
@@ -109,12 +117,12 @@ XKB1 vbp2 kick kick_sink vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch, on only 
 XKB2 kick_sink vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ one unit sink
 
 * floor reference, the pair's common source less 0.33 V
-XRT csr vbp vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units
+XRT csr vbpt vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units
 XRP vss inp csr vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ one twentieth of a pair device
 XRN vss inn csr vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ one twentieth of a pair device
 XRF csr floor vss rhigh w=1u l=25u b=0 $ 0.33 V at 9 uA
 XRS floor vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ one unit sink
-XFS vfg vbp vdde vdd sg13_lv_pmos w=0.4u l=2u ng=1 $ 1 uA into the replica follower
+XFS vfg vbpt vdde vdd sg13_lv_pmos w=0.4u l=2u ng=1 $ 1 uA into the replica follower
 XFR vfg vfg floor vss sg13_lv_nmos w=1u l=0.5u ng=1 $ replica of the clamp followers
 
 * output stages

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -12,15 +13,19 @@ RELEASE = 50e-9
 FIRST_LOAD = 1730e-9
 
 
-def synthetic(codes, xs, *, supply=1.2, idd=0.5e-3, iref=0.1e-3, icm=-0.02e-3, release=RELEASE):
-    """A table as the ramp deck writes it: one valid pulse a conversion, sampled inputs at xs."""
+def synthetic(codes, xs, *, supply=1.2, idd=0.5e-3, iref=0.1e-3, icm=-0.02e-3, release=RELEASE, dip=0.0, tau=20e-9):
+    """A table as the ramp deck writes it: one valid pulse a conversion, sampled inputs at xs.
+
+    vbp sits at 0.394 V and, from ready on, dips by dip volts decaying with tau.
+    """
     stop = FIRST_LOAD + PERIOD * (len(codes) + 1)
     count = int(round(stop / STEP)) + 1
     time = [index * STEP for index in range(count)]
     loads = [FIRST_LOAD + PERIOD * index for index in range(len(codes))]
     table = {name: [] for name in ["time", "v(vdd)", "v(pd)", "v(valid)", "v(ready)", "v(sample)", "v(vinp_source)",
                                    "v(vinn_source)", "v(vref_source)", "v(vcm_source)", "v(wellp)", "v(welln)",
-                                   "charge_vdd", "charge_vref", "charge_vcm"] + [f"v(data{bit})" for bit in range(8)]}
+                                   "charge_vdd", "charge_vref", "charge_vcm", "v(xadc.vbp)", "v(xadc.strobe)"]
+             + [f"v(data{bit})" for bit in range(8)]}
     for now in time:
         index = max([number for number, load in enumerate(loads) if load <= now], default=-1)
         valid = any(load <= now < load + 4e-9 for load in loads)
@@ -28,6 +33,9 @@ def synthetic(codes, xs, *, supply=1.2, idd=0.5e-3, iref=0.1e-3, icm=-0.02e-3, r
         starts = [load - PERIOD for load in loads]
         sampling = any(start <= now < start + 8e-9 for start in starts) or now < starts[0]
         current = next((number for number, start in enumerate(starts) if start <= now < start + PERIOD), 0)
+        # eight strobes a conversion, the first 10 ns after its start, 2 ns high
+        strobing = any(0 <= now - start - 10e-9 - 4e-9 * step < 2e-9 for start in starts for step in range(8))
+        vbp = 0.394 - (dip * math.exp(-(now - starts[0]) / tau) if now >= starts[0] else 0.0)
         differential = xs[current] * ramp.LSB - 0.6
         code = codes[index] if index >= 0 else 0
         row = {
@@ -36,7 +44,7 @@ def synthetic(codes, xs, *, supply=1.2, idd=0.5e-3, iref=0.1e-3, icm=-0.02e-3, r
             "v(sample)": supply if sampling else 0.0, "v(vinp_source)": 0.3 + differential / 2,
             "v(vinn_source)": 0.3 - differential / 2, "v(vref_source)": 0.6, "v(vcm_source)": 0.3,
             "v(wellp)": 1.05, "v(welln)": supply, "charge_vdd": -idd * now, "charge_vref": -iref * now,
-            "charge_vcm": -icm * now,
+            "charge_vcm": -icm * now, "v(xadc.vbp)": vbp, "v(xadc.strobe)": supply if strobing else 0.0,
         }
         row |= {f"v(data{bit})": supply * (code >> bit & 1) for bit in range(8)}
         for name in table:
@@ -50,8 +58,10 @@ def write(table, path):
     path.write_text("\n".join(lines) + "\n")
 
 
-PLAN = [16 * k + 0.25 for k in range(15)] + [255.75]
+# the first code after the wake repeats x = 128.25, the ninth point of the ramp
+PLAN = [128.25] + [16 * k + 0.25 for k in range(15)] + [255.75]
 IDEAL = [int(x) for x in PLAN]
+REPEAT = 9
 
 
 def test_ideal_codes_give_a_quarter_lsb():
@@ -62,15 +72,15 @@ def test_ideal_codes_give_a_quarter_lsb():
 
 def test_ends_of_full_scale_are_clipped():
     found = ramp.figures(synthetic(IDEAL, PLAN))
-    assert found["results"][0][2] == pytest.approx(0.0, abs=1e-3)
+    assert found["results"][1][2] == pytest.approx(0.0, abs=1e-3)
     assert found["results"][-1][2] == pytest.approx(0.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("where", [1, 14])
+@pytest.mark.parametrize("where", [2, 14])
 def test_worst_code_is_found_in_either_place(where):
     codes = list(IDEAL)
     codes[where] += 2
-    codes[15 - where] -= 1
+    codes[16 - where] -= 1
     found = ramp.figures(synthetic(codes, PLAN))
     assert found["error_lsb"] == pytest.approx(2.25, abs=1e-3)
 
@@ -144,4 +154,59 @@ def test_missing_column_fails():
     table = synthetic(IDEAL, PLAN)
     del table["charge_vref"]
     with pytest.raises(ramp.BenchError, match="charge_vref"):
+        ramp.figures(table)
+
+
+def test_ideal_codes_repeat_the_first_code_with_a_settled_bias():
+    found = ramp.figures(synthetic(IDEAL, PLAN))
+    assert PLAN[REPEAT] == PLAN[0]
+    assert found["first_code_change"] == 0
+    assert found["vbp_first_strobe_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["first_strobe_ns"] == pytest.approx(10.0, abs=0.2)
+
+
+@pytest.mark.parametrize("where, change", [(0, -1), (0, 1), (REPEAT, 1), (REPEAT, -1)])
+def test_first_code_is_compared_with_its_repeat(where, change):
+    codes = list(IDEAL)
+    codes[where] += change
+    found = ramp.figures(synthetic(codes, PLAN))
+    assert found["first_code_change"] == (change if where == 0 else -change)
+
+
+def test_a_first_code_two_low_is_judged_as_a_code():
+    codes = list(IDEAL)
+    codes[0] -= 2
+    assert ramp.figures(synthetic(codes, PLAN))["error_lsb"] == pytest.approx(1.75, abs=1e-3)
+
+
+def test_vbp_is_read_at_the_first_strobe_after_ready():
+    # 50 mV decaying with 20 ns is 30.33 mV down at the strobe 10 ns after ready, and 27.4 mV at
+    # its falling edge 2 ns later
+    found = ramp.figures(synthetic(IDEAL, PLAN, dip=0.05, tau=20e-9))
+    assert found["vbp_first_strobe_mv"] == pytest.approx(-50 * math.exp(-0.5), abs=0.3)
+
+
+def test_vbp_above_its_settled_value_is_positive():
+    found = ramp.figures(synthetic(IDEAL, PLAN, dip=-0.01, tau=20e-9))
+    assert found["vbp_first_strobe_mv"] == pytest.approx(10 * math.exp(-0.5), abs=0.1)
+
+
+def test_first_input_never_repeated_fails():
+    plan = [120.25] + PLAN[1:]
+    with pytest.raises(ramp.BenchError, match="repeats the first input"):
+        ramp.figures(synthetic([int(x) for x in plan], plan))
+
+
+@pytest.mark.parametrize("name", ["v(xadc.vbp)", "v(xadc.strobe)"])
+def test_missing_bias_or_strobe_column_fails(name):
+    table = synthetic(IDEAL, PLAN)
+    del table[name]
+    with pytest.raises(ramp.BenchError, match=name.replace("(", r"\(").replace(")", r"\)")):
+        ramp.figures(table)
+
+
+def test_no_strobe_after_ready_fails():
+    table = synthetic(IDEAL, PLAN)
+    table["v(xadc.strobe)"] = [0.0] * len(table["time"])
+    with pytest.raises(ramp.BenchError, match="no strobe"):
         ramp.figures(table)

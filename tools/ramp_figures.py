@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Code error, wake time and active power of the ramp bench, from the table its deck writes."""
+"""Code error, wake time, active power and the first code after the wake, from the ramp deck's table."""
 
 import math
 import os
@@ -8,7 +8,10 @@ from pathlib import Path
 
 LSB = 1.2 / 256
 FULL_SCALE = 0.6
-CODES = 16
+# the first code after the wake, then the 16-step ramp
+CODES = 17
+# inputs closer than this are the same point
+SAME_X = 1e-3
 
 
 class BenchError(Exception):
@@ -98,6 +101,7 @@ def figures(table, codes_expected=CODES):
 
     # codes, each paired with its own sampling edge
     results = []
+    edges = []
     for load in loads[:codes_expected]:
         end = next((when for when in ends if when > load), None)
         edge = max((when for when in samples if when < load), default=None)
@@ -108,6 +112,7 @@ def figures(table, codes_expected=CODES):
         differential = value_at(time, column(table, "v(vinp_source)"), edge) - value_at(time, column(table, "v(vinn_source)"), edge)
         x = (differential + FULL_SCALE) / LSB
         results.append((x, code, ideal_error(code, x)))
+        edges.append(edge)
 
     # active power over whole conversions
     start, stop = loads[0], loads[codes_expected - 1]
@@ -123,6 +128,25 @@ def figures(table, codes_expected=CODES):
         raise BenchError(f"active power came out at {power:.3g} W: check the sign of the supply charges")
 
     wells = {name: value_at(time, column(table, f"v({name})"), ready[0]) for name in ("wellp", "welln")}
+
+    # first code after the wake against the later conversion of the same input
+    first_x, first_code, _ = results[0]
+    repeats = [index for index in range(1, len(results)) if abs(results[index][0] - first_x) < SAME_X]
+    if not repeats:
+        raise BenchError(f"no later conversion repeats the first input x = {first_x:.3f}")
+    repeat = repeats[0]
+
+    # vbp at the first strobe of each, the later one taken as settled
+    strobes = crossings(time, column(table, "v(xadc.strobe)"), level, rising=True)
+    vbp = column(table, "v(xadc.vbp)")
+    first_strobe = next((when for when in strobes if when > ready[0]), None)
+    repeat_strobe = next((when for when in strobes if when > edges[repeat]), None)
+    if first_strobe is None or repeat_strobe is None:
+        raise BenchError("no strobe after ready or after the repeated input's sampling edge")
+    if first_strobe > edges[1]:
+        raise BenchError("the first strobe after ready falls after the second conversion's sampling edge")
+    vbp_shift = value_at(time, vbp, first_strobe) - value_at(time, vbp, repeat_strobe)
+
     return {
         "results": results,
         "error_lsb": max(abs(error) for _, _, error in results),
@@ -130,6 +154,9 @@ def figures(table, codes_expected=CODES):
         "power_mw": power * 1e3,
         "wellp_v": wells["wellp"],
         "welln_v": wells["welln"],
+        "first_code_change": first_code - results[repeat][1],
+        "vbp_first_strobe_mv": vbp_shift * 1e3,
+        "first_strobe_ns": (first_strobe - ready[0]) * 1e9,
     }
 
 
@@ -142,7 +169,8 @@ def main(argv):
         return 1
     for index, (x, code, error) in enumerate(found["results"]):
         print(f"conversion {index:2d}: x {x:8.3f}  code {code:3d}  error {error:+.3f} LSB")
-    for name in ("error_lsb", "wake_us", "power_mw", "wellp_v", "welln_v"):
+    for name in ("error_lsb", "wake_us", "power_mw", "wellp_v", "welln_v", "first_code_change",
+                 "vbp_first_strobe_mv", "first_strobe_ns"):
         print(f"{name} = {found[name]:.6g}")
     return 0
 
