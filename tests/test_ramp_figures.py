@@ -13,10 +13,12 @@ RELEASE = 50e-9
 FIRST_LOAD = 1730e-9
 
 
-def synthetic(codes, xs, *, supply=1.2, idd=0.5e-3, iref=0.1e-3, icm=-0.02e-3, release=RELEASE, dip=0.0, tau=20e-9):
+def synthetic(codes, xs, *, supply=1.2, idd=0.5e-3, iref=0.1e-3, icm=-0.02e-3, release=RELEASE, dip=0.0, tau=20e-9,
+              shift=(0.0, 0.0)):
     """A table as the ramp deck writes it: one valid pulse a conversion, sampled inputs at xs.
 
-    vbp sits at 0.394 V and, from ready on, dips by dip volts decaying with tau.
+    vbp sits at 0.394 V and, from ready on, dips by dip volts decaying with tau. It also moves by
+    shift[1] volts from shift[0] seconds after ready on.
     """
     stop = FIRST_LOAD + PERIOD * (len(codes) + 1)
     count = int(round(stop / STEP)) + 1
@@ -36,6 +38,7 @@ def synthetic(codes, xs, *, supply=1.2, idd=0.5e-3, iref=0.1e-3, icm=-0.02e-3, r
         # eight strobes a conversion, the first 10 ns after its start, 2 ns high
         strobing = any(0 <= now - start - 10e-9 - 4e-9 * step < 2e-9 for start in starts for step in range(8))
         vbp = 0.394 - (dip * math.exp(-(now - starts[0]) / tau) if now >= starts[0] else 0.0)
+        vbp += shift[1] if now >= starts[0] + shift[0] else 0.0
         differential = xs[current] * ramp.LSB - 0.6
         code = codes[index] if index >= 0 else 0
         row = {
@@ -189,6 +192,13 @@ def test_vbp_is_read_at_the_first_strobe_after_ready():
 def test_vbp_above_its_settled_value_is_positive():
     found = ramp.figures(synthetic(IDEAL, PLAN, dip=-0.01, tau=20e-9))
     assert found["vbp_first_strobe_mv"] == pytest.approx(10 * math.exp(-0.5), abs=0.1)
+
+
+@pytest.mark.parametrize("when, volts, expected", [(-4e-9, -0.005, -5.0), (-20e-9, 0.005, 0.0), (-4e-9, 0.003, 3.0)])
+def test_vbp_is_judged_against_the_last_trim_clock(when, volts, expected):
+    # a step in the hold, 4 ns before ready, counts; one 20 ns before ready is in the settled value
+    found = ramp.figures(synthetic(IDEAL, PLAN, shift=(when, volts)))
+    assert found["vbp_first_strobe_mv"] == pytest.approx(expected, abs=1e-3)
 
 
 def test_first_input_never_repeated_fails():

@@ -12,6 +12,9 @@ FULL_SCALE = 0.6
 CODES = 17
 # inputs closer than this are the same point
 SAME_X = 1e-3
+CLOCKS = 10
+# vbp's settled value is read this many clocks before ready, before the hold starts
+SETTLED_CLOCKS = 3
 
 
 class BenchError(Exception):
@@ -136,16 +139,16 @@ def figures(table, codes_expected=CODES):
         raise BenchError(f"no later conversion repeats the first input x = {first_x:.3f}")
     repeat = repeats[0]
 
-    # vbp at the first strobe of each, the later one taken as settled
+    # vbp at the first strobe after ready, against its value in the last trim clock before the hold
+    clock = (loads[1] - loads[0]) / CLOCKS
     strobes = crossings(time, column(table, "v(xadc.strobe)"), level, rising=True)
     vbp = column(table, "v(xadc.vbp)")
     first_strobe = next((when for when in strobes if when > ready[0]), None)
-    repeat_strobe = next((when for when in strobes if when > edges[repeat]), None)
-    if first_strobe is None or repeat_strobe is None:
-        raise BenchError("no strobe after ready or after the repeated input's sampling edge")
+    if first_strobe is None:
+        raise BenchError("no strobe after ready")
     if first_strobe > edges[1]:
         raise BenchError("the first strobe after ready falls after the second conversion's sampling edge")
-    vbp_shift = value_at(time, vbp, first_strobe) - value_at(time, vbp, repeat_strobe)
+    vbp_shift = value_at(time, vbp, first_strobe) - value_at(time, vbp, ready[0] - SETTLED_CLOCKS * clock)
 
     return {
         "results": results,
