@@ -201,6 +201,18 @@ def test_vbp_is_judged_against_the_last_trim_clock(when, volts, expected):
     assert found["vbp_first_strobe_mv"] == pytest.approx(expected, abs=1e-3)
 
 
+def test_a_kick_after_the_first_sampling_edge_counts_at_the_strobe_only():
+    # sample falls 8 ns after the conversion starts and the first strobe rises at 10 ns
+    found = ramp.figures(synthetic(IDEAL, PLAN, shift=(9e-9, -0.002)))
+    assert found["vbp_first_strobe_mv"] == pytest.approx(-2.0, abs=1e-3)
+    assert found["vbp_first_edge_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_a_dip_from_ready_counts_before_the_edge_too():
+    found = ramp.figures(synthetic(IDEAL, PLAN, dip=0.05, tau=20e-9))
+    assert found["vbp_first_edge_mv"] == pytest.approx(-50 * math.exp(-7e-9 / 20e-9), abs=0.3)
+
+
 def test_first_input_never_repeated_fails():
     plan = [120.25] + PLAN[1:]
     with pytest.raises(ramp.BenchError, match="repeats the first input"):

@@ -148,7 +148,11 @@ def figures(table, codes_expected=CODES):
         raise BenchError("no strobe after ready")
     if first_strobe > edges[1]:
         raise BenchError("the first strobe after ready falls after the second conversion's sampling edge")
-    vbp_shift = value_at(time, vbp, first_strobe) - value_at(time, vbp, ready[0] - SETTLED_CLOCKS * clock)
+    settled = value_at(time, vbp, ready[0] - SETTLED_CLOCKS * clock)
+    vbp_shift = value_at(time, vbp, first_strobe) - settled
+
+    # the same just before the first sampling edge, ahead of the first code's own kicks on vbp
+    vbp_before_edge = value_at(time, vbp, edges[0] - clock / 4) - settled
 
     return {
         "results": results,
@@ -159,6 +163,7 @@ def figures(table, codes_expected=CODES):
         "welln_v": wells["welln"],
         "first_code_change": first_code - results[repeat][1],
         "vbp_first_strobe_mv": vbp_shift * 1e3,
+        "vbp_first_edge_mv": vbp_before_edge * 1e3,
         "first_strobe_ns": (first_strobe - ready[0]) * 1e9,
     }
 
@@ -173,7 +178,7 @@ def main(argv):
     for index, (x, code, error) in enumerate(found["results"]):
         print(f"conversion {index:2d}: x {x:8.3f}  code {code:3d}  error {error:+.3f} LSB")
     for name in ("error_lsb", "wake_us", "power_mw", "wellp_v", "welln_v", "first_code_change",
-                 "vbp_first_strobe_mv", "first_strobe_ns"):
+                 "vbp_first_strobe_mv", "vbp_first_edge_mv", "first_strobe_ns"):
         print(f"{name} = {found[name]:.6g}")
     return 0
 
