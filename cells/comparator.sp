@@ -10,5 +10,5 @@
 + wellp welln holdp holdn
 XPRE vdd vss inp inn vbp wellp welln outp outn comparator_preamp
 XLAT vdd vss outp outn strobe comp done comparator_latch
-XTRM vdd vss inp inn outp outn vbn pol trim_amp trim_drive pd holdp holdn comparator_trim
+XTRM vdd vss inp inn outp outn vbp vbn pol trim_amp trim_drive pd holdp holdn comparator_trim
 .ends comparator

@@ -1,5 +1,5 @@
 * averagers, error amplifier, output and reference stages, floor clamp
-.subckt comparator_trim vdd vss inp inn outp outn vbn pol trim_amp trim_drive pd holdp holdn
+.subckt comparator_trim vdd vss inp inn outp outn vbp vbn pol trim_amp trim_drive pd holdp holdn
 
 * controls
 XC1 vdd vss pol polb comparator_inv
@@ -74,18 +74,20 @@ XMA2 ea_a polb avp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC curr
 XMB1 ea_b pol avp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC current
 XMB2 ea_b polb avn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC current
 
-* own bias leg
-* The current sources hang on vbpt, not on vbp. When XSB1 opens at the end of the hold, their
-* gates' charge lands on vbpt, and vbp, which sets the preamplifier's tail for the first code
-* after ready, stays where it was. The leg runs whenever the bias does.
-XTBP vbpt vbpt vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ one PMOS unit as a diode, vbpt at vbp's level
-XTBN vbpt vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ one NMOS unit, 10 uA
-XTBC vbpt vss cap_cmim w=12u l=12u $ 0.2 pF to vss, about the sources' gate capacitance
-
-* supply gating
-* The current sources keep their gates on vbpt and lose their supply instead. Gating the bias
-* itself dumps the gates' charge into it, which then takes 300 ns to recover at ss_cold.
+* gate isolation and supply gating
+* The current sources take vbp through XSH1 until the trim starts and through XSH2 until the
+* hold starts. From trim_amp's fall until power-down XPU1 and XPU2 hold their gates at vdd
+* while XSB2 keeps the supply on, so their gates' charge and the steps of their cleared drains
+* land on vbpt alone, and vbp, which sets the preamplifier's tail for the first code after
+* ready, stays where it was. Before the trim the sources lose their supply instead, because
+* gating vbp itself dumps the gates' charge into the bias, which then takes 300 ns to recover
+* at ss_cold.
+XSH1 vbpt released_b vbp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
+XSH2 vbpt trim_drive vbp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, its charge moves vbp by about 0.3 mV when it opens
+XPU1 lift released_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ gates to vdd within a few ns
+XPU2 vbpt trim_amp lift vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ in series with XPU1
 XSB1 vdde eab vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ under 20 mV drop with the trim running
+XSB2 vdde released_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ no current once the gates are at vdd
 
 * first stage
 XT tail vbpt vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units, so g1 lags the coarse phase by less and it overshoots less

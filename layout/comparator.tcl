@@ -492,7 +492,7 @@ set groups {
          xtrm/xg1c xtrm/xnb2 xtrm/xnb1 xtrm/xedfn xtrm/xedcn xtrm/xdcn xtrm/xenn xtrm/xecn
          xtrm/xncn}
         {xtrm/xdl1 xtrm/xrp xtrm/xsb1 xtrm/xrt xtrm/xpa xtrm/xt xtrm/xpb xtrm/xmb3
-         xtrm/xfs xtrm/xrn xtrm/xfl1 xtrm/xtbp}
+         xtrm/xfs xtrm/xrn xtrm/xfl1}
     }
     {
         {xtrm/xdl2 xtrm/xfl2 xtrm/xkb1 xtrm/xkb2 xtrm/xrs xtrm/xfr xtrm/xfp xtrm/xma1
@@ -590,7 +590,7 @@ set quad_wells {
 }
 
 # capacitors, from the bottom up beside the rows
-set capacitors {xtrm/xchp xtrm/xchn xtrm/xcap xtrm/xcan xtrm/xflc xtrm/xdlc xtrm/xtbc}
+set capacitors {xtrm/xchp xtrm/xchn xtrm/xcap xtrm/xcan xtrm/xflc xtrm/xdlc}
 
 # device cells first, then the top cell
 set placed [dict create]

@@ -37,3 +37,19 @@ At ss_cold the 60 mV cases ended 8 to 11 mV off at 1.08 V and 0 C. At the ss 105
 ## Selected well released before the trim
 
 With the supplies rising from zero and pd high, the 2 pF hold capacitors had charged only to about 0.5 V when pd fell 30 ns later (offset bench, tt). The pd pull-ups then let go of the well that pol selects, so that well sat at 0.52 V through bias and detect. Its input device was forward-biased by 0.26 V and the preamplifier outputs stood 335 mV apart at equal inputs, so every detect decision was 1. The selected well is now held at vdd until trim_drive first rises, by a latch that pd clears. The bias phase gives the pull-ups 400 ns to finish charging.
+
+## vbp pulled down at the first code after a wake
+
+The trim amplifier's current sources (XT, XRT, XDL1, XFL1 and XFS) had their gates on vbp, which also sets the preamplifier's tail (XMT), and they were turned off by opening their supply switch XSB1. When trim_amp fell one clock before ready, vdde collapsed and the sources' channel charge, about a third of the gate area on vbp, was taken out of vbp. The first code after ready was therefore decided with the tail current off its value. We moved the ramp's first conversion to x = 128.25, which can fail both ways, and converted the same input again as the ninth point. With no mismatch at ss_cold, vbp was 41.2 mV low at the first strobe, 9.7 ns after ready, against its value in the last trim clock, and it took about 80 ns to come back within 1 mV. Both conversions of x = 128.25 still gave 128, because with no mismatch the pair stays balanced whatever its tail current. For the same reason the offset deck gave the same trimmed offset at every corner with no mismatch whether its search started 10 ns or 40 ns after ready.
+
+The sources now take vbp through a switch. XSH1 joins their gates (vbpt) to vbp until the trim starts, and XSH2 until the hold starts, so vbpt is vbp through the whole trim. XSH2 opens with trim_drive, one clock before the amplifier stops. When trim_amp falls, XPU1 and XPU2 lift vbpt to vdd and XSB2 keeps vdde at vdd until power-down, so the sources stop through their gates and nothing on vbp moves. Before the trim the sources still lose their supply instead.
+
+| Attempt | vbp at the first strobe after ready | Run | Result |
+|---|---|---|---|
+| sources on vbp, switched at their supply | -41.2 mV at ss_cold | `signoff sim signoff/awasar.toml ramp --corner ss_cold --samples 0`, extracted | the failure |
+| sources on a diode leg of their own (vbpt, one PMOS unit fed by one NMOS unit on vbn, 0.2 pF) | -0.29 mV at ss_cold and -0.45 mV at tt, the 17 codes unchanged | the same ramp at ss_cold and tt, extracted | rejected: vbpt sat 6.5 mV above vbp at ss_cold, so the sources ran about 8% low, the fine phase of a 0 mV trim no longer started within the trim (it starts 986 ns into the 1000 ns trim on vbp), the 40 mV trim at ss 1.08 V 0 C left 1.23 mV against 0.61 mV, and the -1 mV case at ss 1.08 V 105 C stopped with "timestep too small" (`signoff sim signoff/awasar.toml trim --corner ss_cold`) |
+| one switch from vbp, opened with trim_amp, vbpt left floating | -8 mV about 40 ns after ready at ss_cold | copy of the trim deck with vbp probed, 0 mV offset, schematic | rejected: the falling vdde pulled vbpt to -0.44 V, which turned the switch on backwards and forward-biased its junction |
+| the same with the supply kept on and vbpt lifted to vdd when trim_amp falls | -0.95 mV in the hold | the same copy | rejected: the drains that eab clears kicked vbp before the switch had opened |
+| switch opened at the hold, vbpt lifted when trim_amp falls (kept) | -0.11 mV at ss_cold, -0.03 mV at tt and -0.09 mV at ff_hot, 10 ns after ready | the same copy | trim residuals within 0.47 mV of the first design's, case by case, at the four ss_cold points (`signoff sim signoff/awasar.toml trim --corner ss_cold`) |
+
+Note that vbp at the first strobe of any conversion moves by up to 9 mV with the input and the conversions before it (386 mV after x = 0.25 and 394 mV at x = 128.25 in the ss_cold ramp with the diode leg). The ramp therefore judges vbp against its value three clocks before ready (row first_strobe_bias) and not against the later conversion of the same input, which gave -0.80 mV in that run only because of the conversions before it. It also prints vbp just before the first sampling edge, which leaves out the first sample's own kick on vbp.
