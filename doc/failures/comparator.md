@@ -42,7 +42,7 @@ With the supplies rising from zero and pd high, the 2 pF hold capacitors had cha
 
 The trim amplifier's current sources (XT, XRT, XDL1, XFL1 and XFS) had their gates on vbp, which also sets the preamplifier's tail (XMT), and they were turned off by opening their supply switch XSB1. When trim_amp fell one clock before ready, vdde collapsed and the sources' channel charge, about a third of the gate area on vbp, was taken out of vbp. The first code after ready was therefore decided with the tail current off its value. We moved the ramp's first conversion to x = 128.25, which can fail both ways, and converted the same input again as the ninth point. With no mismatch at ss_cold, vbp was 41.2 mV low at the first strobe, 9.7 ns after ready, against its value in the last trim clock, and it took about 80 ns to come back within 1 mV. Both conversions of x = 128.25 still gave 128, because with no mismatch the pair stays balanced whatever its tail current. For the same reason the offset deck gave the same trimmed offset at every corner with no mismatch whether its search started 10 ns or 40 ns after ready.
 
-The sources now take vbp through a switch. XSH1 joins their gates (vbpt) to vbp until the trim starts, and XSH2 until the hold starts, so vbpt is vbp through the whole trim. XSH2 opens with trim_drive, one clock before the amplifier stops. When trim_amp falls, XPU1 and XPU2 lift vbpt to vdd and XSB2 keeps vdde at vdd until power-down, so the sources stop through their gates and nothing on vbp moves. Before the trim the sources still lose their supply instead.
+The sources now take vbp through a switch. XSH1 joins their gates (vbpt) to vbp until the trim starts, and XSH2 until the hold starts, so vbpt is vbp through the whole trim. XSH2 opens with trim_drive, one clock before the amplifier stops. When trim_amp falls, XPU1 and XPU2 lift vbpt to vdd and XSB2 keeps vdde at vdd until power-down, so the sources stop through their gates and their charge never reaches vbp. Before the trim the sources still lose their supply instead. The drawn wiring then decided what was left, because trim nets that switch at the hold run beside vbp. The layout script now keeps 2.4 um between vbp's column and any other.
 
 | Attempt | vbp at the first strobe after ready | Run | Result |
 |---|---|---|---|
@@ -50,6 +50,11 @@ The sources now take vbp through a switch. XSH1 joins their gates (vbpt) to vbp 
 | sources on a diode leg of their own (vbpt, one PMOS unit fed by one NMOS unit on vbn, 0.2 pF) | -0.29 mV at ss_cold and -0.45 mV at tt, the 17 codes unchanged | the same ramp at ss_cold and tt, extracted | rejected: vbpt sat 6.5 mV above vbp at ss_cold, so the sources ran about 8% low, the fine phase of a 0 mV trim no longer started within the trim (it starts 986 ns into the 1000 ns trim on vbp), the 40 mV trim at ss 1.08 V 0 C left 1.23 mV against 0.61 mV, and the -1 mV case at ss 1.08 V 105 C stopped with "timestep too small" (`signoff sim signoff/awasar.toml trim --corner ss_cold`) |
 | one switch from vbp, opened with trim_amp, vbpt left floating | -8 mV about 40 ns after ready at ss_cold | copy of the trim deck with vbp probed, 0 mV offset, schematic | rejected: the falling vdde pulled vbpt to -0.44 V, which turned the switch on backwards and forward-biased its junction |
 | the same with the supply kept on and vbpt lifted to vdd when trim_amp falls | -0.95 mV in the hold | the same copy | rejected: the drains that eab clears kicked vbp before the switch had opened |
-| switch opened at the hold, vbpt lifted when trim_amp falls (kept) | -0.11 mV at ss_cold, -0.03 mV at tt and -0.09 mV at ff_hot, 10 ns after ready | the same copy | trim residuals within 0.47 mV of the first design's, case by case, at the four ss_cold points (`signoff sim signoff/awasar.toml trim --corner ss_cold`) |
+| switch opened at the hold, vbpt lifted when trim_amp falls | -0.11 mV at ss_cold, -0.03 mV at tt and -0.09 mV at ff_hot, 10 ns after ready | the same copy, schematic | trim residuals within 0.47 mV of the first design's, case by case, at the four ss_cold points (`signoff sim signoff/awasar.toml trim --corner ss_cold`) |
+| the same, drawn | -4.90 mV at ss_cold and -5.12 mV at tt | `signoff sim signoff/awasar.toml ramp --corner ss_cold --samples 0` and `--corner tt`, extracted | the cleared timer ramp coupled 2.3 fF into vbp's column |
+| the timer ramp kept charged until power-down, g1 clamped by an extra NMOS on eab, vbp's column 2.4 um from any other | -1.30 mV at ss_cold and -1.44 mV at tt, the 17 codes unchanged | the same ramps, extracted | rejected: the large trims ended about 1 mV further over (1.58 mV at ss 1.08 V 0 C against 0.71 mV), because the ramp's step at the hold no longer reached the wells (`signoff sim signoff/awasar.toml trim --corner ss_cold`) |
+| vbp's column 2.4 um from any other, ramp cleared as before (kept) | +2.49 mV at ss_cold, the 17 codes unchanged | `signoff sim signoff/awasar.toml ramp --corner ss_cold --samples 0`, extracted | vbp now runs beside eab (1.8 fF); trim residuals within 1.04 mV of the first design's case by case, and the same points in and out of row trim_residual at ss_cold |
+
+The row first_strobe_bias is therefore still missed, by a coupling of a few fF that the router places. Ending the trim earlier in the hold, so that vbp has recovered before ready, is the next step, and it costs the wake only clocks.
 
 Note that vbp at the first strobe of any conversion moves by up to 9 mV with the input and the conversions before it (386 mV after x = 0.25 and 394 mV at x = 128.25 in the ss_cold ramp with the diode leg). The ramp therefore judges vbp against its value three clocks before ready (row first_strobe_bias) and not against the later conversion of the same input, which gave -0.80 mV in that run only because of the conversions before it. It also prints vbp just before the first sampling edge, which leaves out the first sample's own kick on vbp.
