@@ -42,7 +42,7 @@ XC26 vdd vss coarse coarse_b comparator_inv
 * The output stages start about 100 ns after the amplifier, once its mirror has charged.
 * Until then g1 is held low. Otherwise g1 rises while da charges, the output transistors
 * share the well's charge with their floating sources, and every trim starts with a pull-down.
-XDL1 ramp vbpt vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
+XDL1 ramp vbp vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
 XDL2 ramp eab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the ramp between trims
 XDLC ramp vss cap_cmim w=7u l=7u $ 73 fF
 XDL3 vdd vss ramp settled_b comparator_inv
@@ -52,7 +52,7 @@ XDL4 vdd vss settled_b settled comparator_inv
 * Until this timer runs out the averagers are bypassed and the coarse output stages help,
 * so the large move ends without the overshoot that the averager's lag gives while the
 * amplifier is saturated. The fine loop, with the averagers, then settles the last mV.
-XFL1 fine_ramp vbpt vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
+XFL1 fine_ramp vbp vdde vdd sg13_lv_pmos w=0.5u l=4u ng=1 $ about 0.6 uA
 XFL2 fine_ramp eab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ clears the ramp between trims
 XFLC fine_ramp vss cap_cmim w=28u l=28u $ 1.2 pF, so the coarse move ends at ff 1.08 V 105 C even with XCL's lower gain
 XFL3 vdd vss fine_ramp fine_b comparator_inv
@@ -74,23 +74,13 @@ XMA2 ea_a polb avp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC curr
 XMB1 ea_b pol avp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC current
 XMB2 ea_b polb avn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ gates only, no DC current
 
-* gate isolation and supply gating
-* The current sources take vbp through XSH1 until the trim starts and through XSH2 until the
-* hold starts. From trim_amp's fall until power-down XPU1 and XPU2 hold their gates at vdd
-* while XSB2 keeps the supply on, so their gates' charge and the steps of their cleared drains
-* land on vbpt alone, and vbp, which sets the preamplifier's tail for the first code after
-* ready, stays where it was. Before the trim the sources lose their supply instead, because
-* gating vbp itself dumps the gates' charge into the bias, which then takes 300 ns to recover
-* at ss_cold.
-XSH1 vbpt released_b vbp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
-XSH2 vbpt trim_drive vbp vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, its charge moves vbp by about 0.3 mV when it opens
-XPU1 lift released_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ gates to vdd within a few ns
-XPU2 vbpt trim_amp lift vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ in series with XPU1
+* supply gating
+* The current sources keep their gates on vbp and lose their supply instead. Gating vbp
+* itself dumps the gates' charge into the bias, which then takes 300 ns to recover at ss_cold.
 XSB1 vdde eab vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 $ under 20 mV drop with the trim running
-XSB2 vdde released_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ no current once the gates are at vdd
 
 * first stage
-XT tail vbpt vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units, so g1 lags the coarse phase by less and it overshoots less
+XT tail vbp vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units, so g1 lags the coarse phase by less and it overshoots less
 XPA da ea_a tail vdd sg13_lv_pmos w=8u l=2u ng=1 $ long for gain, 0.6 mV sigma a device
 XPB g1 ea_b tail vdd sg13_lv_pmos w=8u l=2u ng=1 $ matches
 * self-cascoded mirror: the wide upper device keeps the long lower one near the edge of
@@ -125,7 +115,7 @@ XKB2 kick_sink vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 $ one unit sink
 * floor reference, a third of the way from the pair's common source to vss
 * A divider sets the floor, so its depth does not follow the bias current. A unit sink under
 * one resistor gave 0.335 V at ss_cold and 0.55 V at ff_hot.
-XRT csr vbpt vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units
+XRT csr vbp vdde vdd sg13_lv_pmos w=4u l=1u ng=1 $ 20 uA, two units
 XRP vss inp csr vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ one twentieth of a pair device
 XRN vss inn csr vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ one twentieth of a pair device
 XRF csr floor vss rhigh w=1u l=25u b=0 $ upper third of the divider

@@ -779,8 +779,6 @@ dict for {net channels} $netchannels {
         lappend wanted [list $net [expr {[lindex $used end] - [lindex $used 0]}] [lindex $used 0] [lindex $used end]]
     }
 }
-# vbp keeps a wider space from the other columns, because it biases the preamplifier's tail
-# and the trim's control lines beside it switch just before the first code.
 proc column_clear {net x low high} {
     global netchannels channelx taken
     foreach channel [dict keys [dict get $netchannels $net]] {
@@ -789,9 +787,8 @@ proc column_clear {net x low high} {
         }
     }
     foreach other $taken {
-        lassign $other ox olow ohigh onet
-        set space [expr {$net eq "vbp" || $onet eq "vbp" ? 2.4 : 0.6}]
-        if {$olow <= $high && $low <= $ohigh && abs($ox - $x) < $space} {return 0}
+        lassign $other ox olow ohigh
+        if {$olow <= $high && $low <= $ohigh && abs($ox - $x) < 0.6} {return 0}
     }
     return 1
 }
@@ -858,10 +855,10 @@ foreach item $order {
     }
     if {$found eq ""} {error "no free column for $net"}
     dict set column $net $found
-    lappend taken [list $found $low $high $net]
+    lappend taken [list $found $low $high]
     if {$partner ne ""} {
         dict set column $partner [expr {2 * $axis - $found}]
-        lappend taken [list [expr {2 * $axis - $found}] $low $high $partner]
+        lappend taken [list [expr {2 * $axis - $found}] $low $high]
     }
 }
 

@@ -259,7 +259,7 @@ def trim_deck(netlist):
     cuts = (
         (r"^set offsets = \(.*\)$", "set offsets = ( 0 )"),
         (r"^set pols = \(.*\)$", "set pols = ( 1 )"),
-        (r"^while n <= 10$", "while n <= 1"),
+        (r"^while n <= [0-9]+$", "while n <= 1"),
     )
     for pattern, replacement in cuts:
         text, count = re.subn(pattern, replacement, text, flags=re.M)

@@ -42,7 +42,7 @@ With the supplies rising from zero and pd high, the 2 pF hold capacitors had cha
 
 The trim amplifier's current sources (XT, XRT, XDL1, XFL1 and XFS) had their gates on vbp, which also sets the preamplifier's tail (XMT), and they were turned off by opening their supply switch XSB1. When trim_amp fell one clock before ready, vdde collapsed and the sources' channel charge, about a third of the gate area on vbp, was taken out of vbp. The first code after ready was therefore decided with the tail current off its value. We moved the ramp's first conversion to x = 128.25, which can fail both ways, and converted the same input again as the ninth point. With no mismatch at ss_cold, vbp was 41.2 mV low at the first strobe, 9.7 ns after ready, against its value in the last trim clock, and it took about 80 ns to come back within 1 mV. Both conversions of x = 128.25 still gave 128, because with no mismatch the pair stays balanced whatever its tail current. For the same reason the offset deck gave the same trimmed offset at every corner with no mismatch whether its search started 10 ns or 40 ns after ready.
 
-The sources now take vbp through a switch. XSH1 joins their gates (vbpt) to vbp until the trim starts, and XSH2 until the hold starts, so vbpt is vbp through the whole trim. XSH2 opens with trim_drive, one clock before the amplifier stops. When trim_amp falls, XPU1 and XPU2 lift vbpt to vdd and XSB2 keeps vdde at vdd until power-down, so the sources stop through their gates and their charge never reaches vbp. Before the trim the sources still lose their supply instead. The drawn wiring then decided what was left, because trim nets that switch at the hold run beside vbp. The layout script now keeps 2.4 um between vbp's column and any other.
+The fix we drew takes vbp to the sources through a switch. XSH1 joins their gates (vbpt) to vbp until the trim starts, and XSH2 until the hold starts, so vbpt is vbp through the whole trim. XSH2 opens with trim_drive, one clock before the amplifier stops. When trim_amp falls, XPU1 and XPU2 lift vbpt to vdd and XSB2 keeps vdde at vdd until power-down, so the sources stop through their gates and their charge never reaches vbp. Before the trim the sources still lose their supply instead. The drawn wiring then decided what was left, because trim nets that switch at the hold run beside vbp. The layout script now keeps 2.4 um between vbp's column and any other.
 
 | Attempt | vbp at the first strobe after ready | Run | Result |
 |---|---|---|---|
@@ -55,6 +55,6 @@ The sources now take vbp through a switch. XSH1 joins their gates (vbpt) to vbp 
 | the timer ramp kept charged until power-down, g1 clamped by an extra NMOS on eab, vbp's column 2.4 um from any other | -1.30 mV at ss_cold and -1.44 mV at tt, the 17 codes unchanged | the same ramps, extracted | rejected: the large trims ended about 1 mV further over (1.58 mV at ss 1.08 V 0 C against 0.71 mV), because the ramp's step at the hold no longer reached the wells (`signoff sim signoff/awasar.toml trim --corner ss_cold`) |
 | vbp's column 2.4 um from any other, ramp cleared as before (kept) | +2.49 mV at ss_cold, the 17 codes unchanged | `signoff sim signoff/awasar.toml ramp --corner ss_cold --samples 0`, extracted | vbp now runs beside eab (1.8 fF); trim residuals within 1.04 mV of the first design's case by case, and the same points in and out of row trim_residual at ss_cold |
 
-The row first_strobe_bias is therefore still missed, by a coupling of a few fF that the router places. Ending the trim earlier in the hold, so that vbp has recovered before ready, is the next step, and it costs the wake only clocks.
+The row first_strobe_bias is therefore still missed, by a coupling of a few fF that the router places. The kept switches are not in the cell as it stands. Together with the floor clamp's series devices and XCL (`floor_clamp.md`, `coarse_loop.md`) the channel router found no free column for vdd, eab or released_b in any of five placements of the new devices, so the cell keeps its sources on vbp, switched at their supply, and the first strobe after ready sees the -41.2 mV of the first row until the core is redrawn. Ending the trim earlier in the hold, so that vbp has recovered before ready, is the other step left, and it costs the wake only clocks.
 
 Note that vbp at the first strobe of any conversion moves by up to 9 mV with the input and the conversions before it (386 mV after x = 0.25 and 394 mV at x = 128.25 in the ss_cold ramp with the diode leg). The ramp therefore judges vbp against its value three clocks before ready (row first_strobe_bias) and not against the later conversion of the same input, which gave -0.80 mV in that run only because of the conversions before it. It also prints vbp just before the first sampling edge, which leaves out the first sample's own kick on vbp.
