@@ -270,3 +270,114 @@ present circuit unless a row says otherwise.
      - latch deck; offset deck, 30 samples a corner.
 
        Runs (sim latch): trip point 0.060, 0.075 and 0.025 mV at tt, ss_cold and ff_hot. Runs (sim offset, 30 samples a corner): trimmed mean -0.37, -0.07 and -0.24 mV, trimmed sigma 2.05, 2.02 and 2.65 mV, untrimmed sigma 5.14, 3.93 and 7.44 mV; pol was 1 in 19, 19 and 21 of the 30 samples.
+   * - 27
+     - The first code after every wake is decided while vbp recovers from the trim amplifier's
+       supply switch.
+     - serious
+     - The ramp's first conversion is now x = 128.25, converted again as the ninth point, and the
+       ramp prints vbp at the first strobe against its value in the last trim clock (own rows
+       ``first_strobe_bias``, ±1 mV, and ``first_code_repeat``, 0). The offset deck's search starts
+       10 ns after ready. Switches that open at the hold and lift the sources' gates to vdd were
+       drawn, but with the floor clamp's devices the channel router found no column for them, so
+       the cell is unchanged.
+     - ramp deck, both samples at each corner; offset deck.
+
+       Run (sim ramp, ss_cold, no mismatch, extracted): vbp 41.2 mV low at the first strobe, both
+       conversions of x = 128.25 gave 128. The drawn switches gave +2.49 mV in the same run
+       (``doc/failures/comparator.md``). Listed as ``awasar:spec:first_strobe_bias``.
+   * - 28
+     - forward_bias never reaches the floor clamp.
+     - serious
+     - The trim deck adds ±150 and ±300 mV and the wrong polarity at 300 mV, kept out of the
+       residual rows, and prints the smallest well less the floor (own row ``floor_reached``). The
+       floor is now a divider from the replica common source, and every pull-down of a well passes
+       a series PMOS that chokes at the floor (``doc/failures/floor_clamp.md``).
+     - trim deck at every corner and supply and temperature point.
+
+       Runs (sim trim, extracted): the first clamp let 0.465 V through at ss 1.08 V 0 C with the
+       well 0.123 V below the floor; the new one holds the forward bias to 0.357 V at worst (ff
+       1.32 V 0 C), with the well within 0.032 V of the floor.
+   * - 29
+     - loop_stability covers the fine phase only.
+     - serious
+     - The loop bench adds the coarse phase at ±40 mV with the fine timer held off (1 ohm on its
+       ramp, a test condition) and the other well pinned at vdd (own row
+       ``coarse_loop_stability``, 45 degrees, in both configurations). XCL (0.15/15 um from g1 to da,
+       on in the coarse phase only) damps it, and the fine timer's capacitor went to 1.2 pF
+       (``doc/failures/coarse_loop.md``).
+     - loop bench at its 12 points in both configurations.
+
+       Runs (sim loop, extracted): the first cell gave 12 to 26 degrees; now 59.98 degrees at
+       worst in the coarse phase and 50.25 degrees in the fine one, 48 of 48 cases, and
+       trim_residual is met at all 12 points (0.647 mV at worst, ss 1.32 V 0 C).
+   * - 30
+     - late_decision cannot see the race that it was written for.
+     - serious
+     - The bit-cell deck takes the DAC's strobe from the clock generator and the pointers from kit
+       flops on clk_core, and a second run raises done on bit 3 50 ps before its strobe ends. It
+       prints the margin from dv falling to the next pointer rising (own row ``pointer_margin``).
+     - bit-cell deck at three corners.
+
+       Runs (sim bitcells, schematic): code 157 in both runs and no late error at every corner;
+       margin 0.177, 0.299 and 0.113 ns at tt, ss_cold and ff_hot.
+   * - 31
+     - bias_startup accepts any steady current.
+     - minor
+     - The bias deck prints the start-up device's current over a branch's at the end and the two
+       final unit currents (own rows ``bias_startup_off``, 1%, and ``bias_current_min`` and
+       ``bias_current_max``, 5 to 35 uA). XMNS1 is now 2/0.5 um (``doc/failures/bias.md``).
+     - bias deck at every point.
+
+       Runs (sim bias, schematic): the first cut's start-up device kept 6.5% of a branch at ss
+       1.32 V 0 C; now 1.2e-6 at worst, start-up 193 ns at worst, unit current 7.02 to 29.4 uA.
+   * - 32
+     - The controller's load is missing from every deck, and the comp_b race has no measured
+       margin.
+     - minor
+     - Pin and route estimates were written into a copy of ``adc.sp``, with the comp load mirrored
+       on the latch's dummy, and the step deck prints comp_b against dv. Not taken, see the run.
+     - step deck at ss_cold and ff_hot.
+
+       Hand run (step deck at ss_cold on that copy, stopped after its first conversion): comp_b
+       fell 0.18 ns after dv rose, so the race is lost with those loads. Listed as
+       ``controller_pins``; comp needs a buffer toward the controller or a stronger comp_b
+       inverter first.
+   * - 33
+     - A moving input reaches the top plates through the wake.
+     - minor
+     - Not built yet.
+     - none yet. Listed as ``moving_input_wake``.
+   * - 34
+     - The failure notes had grown into lab notebooks, and the layout script is a general router.
+     - minor
+     - The trim, layout, latch and offset notes are cut to the failing case, cause, fix and one
+       table row an attempt (the trim note from 573 to about 70 lines). The layout script is
+       still the channel router and is listed as ``layout``.
+     - reading.
+
+       The notes were cut by reading each one whole. All notes in ``doc/failures`` hold 720
+       lines.
+   * - 35
+     - The ramp at ff_hot stops with "timestep too small".
+     - serious
+     - Trapezoidal integration rang from point to point on the stiff clock nodes after each
+       clk_core edge. The ramp deck now damps it with ``xmu=0.4``. The agreement bench runs the
+       same deck at ff_hot without mismatch, and own row ``ramp_ff_hot_nominal`` judges its codes.
+     - ramp at ff_hot, both samples and no mismatch.
+
+       Hand runs (``doc/failures/integration.md``, extracted): sample 1 at ff_hot converts with
+       every code floor(x), and the no-mismatch run at ff_hot, which gave codes one below floor(x)
+       with plain trap, now gives floor(x); the four runs that both settings finish took 5% more
+       CPU with damping.
+   * - 36
+     - CI took 203 CPU-minutes before the model, agreement and flow benches.
+     - serious
+     - Each DAC bit is one capacitor with the area and perimeter of its units (row 18), and the
+       polarity and sampling-gate faults are judged on one-run rows of their own
+       (``trim_direction_typical``, ``model_sndr_ss_cold``), where the polarity fault reran twelve
+       trims.
+     - ``.ci/run`` on a clean clone, timed (``doc/bench_times.md``).
+
+       The clean-clone CI of ebd23af, with the model, agreement and flow benches in and before
+       these changes, took 317 CPU-minutes on a machine shared with other runs. The DAC change
+       took 30% off the first 700 ns of the ramp at tt.

@@ -41,6 +41,7 @@ def main():
         print(f"x {x:8.3f}  transistors {code:3d}  model {modelled:3d}")
     print(f"code_diff_lsb = {max(abs(a - b) for a, b in zip(transistors, model))}")
     print(f"ramp_error_lsb = {found['error_lsb']:.6g}")
+    print(f"first_code_change = {found['first_code_change']}")
     return 0
 
 

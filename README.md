@@ -96,8 +96,8 @@ with read_slang, Icarus Verilog, Magic, netgen, OpenROAD with the OpenROAD flow 
 
 ## Commands
 
-Build the controller's co-simulation library and gate netlist, then run one wake and the 16-step ramp
-at the typical corner, which prints every code (`--at fclk=2.5e8` keeps the 400 MHz stretch point out):
+Build the controller's co-simulation library and gate netlist, then run one wake, a first code at
+mid-scale and the 16-step ramp at the typical corner, which prints every code (`--at fclk=2.5e8` keeps the 400 MHz stretch point out):
 
     make all && signoff sim signoff/awasar.toml ramp --corner tt --samples 0 --at fclk=2.5e8
 

@@ -10,14 +10,14 @@ same deck.
 
 | Bench | Runs in a full run | One run at ss_cold | One run at tt | Plan's budget, one run |
 |---|---|---|---|---|
-| ramp, whole circuit, 16 conversions after the wake | 7 (tt, and two samples at each corner) | 11.4 min (sim, each sample); 19.0 min (sim, no mismatch, 300 trim clocks, with eight other runs on the machine) | 16.3 min (sim) | 10 min |
+| ramp, whole circuit, 16 conversions after the wake | 7 (tt, and two samples at each corner) | 9.6 to 9.7 min (user, hand runs of samples 1 and 2 with xmu=0.4 and the 512-unit DAC, loaded machine) | 15.7 min (user, same); 12.5 min with one DAC instance a bit (user, sim, loaded machine) | 10 min |
 | ramp at 400 MHz (stretch row `ramp_40msps`) | 3 | not timed | not timed | none |
 | offset, one mismatch sample | 90 (30 a corner) | 0.67 min (sim) | 0.57 min (sim) | 0.5 min |
-| trim, ten cases in one run | 12 (four points a corner) | 1.9 to 2.1 min (user) | | 1 min |
-| loop, AC at small and full trim | 12 | 0.1 to 0.2 min (user) | | 0.2 min |
+| trim, fifteen cases in one run, gear at reltol 1e-3 | 13 (four points a corner, and tt at 1.2 V 27 C) | about 2.4 min (user, 560 to 590 s for the four points of a corner, loaded machine) | | 1 min |
+| loop, AC at small and full trim and of the coarse phase, six cases | 12 in each of the two configurations | about 0.8 min (user, 580 s for the 12 runs, loaded machine) | | 0.2 min |
 | hold, trim then 400 converting clocks and idle to 10 us | 3 | 4.9 min (user) | | 3 min |
 | latch | 3 | 0.65 min (user) | 0.64 min (user) | none |
-| bitcells, one conversion | 3 | 0.6 to 0.75 min (user) | 0.66 min (user) | none |
+| bitcells, two conversions on the clock generator's strobe and kit-flop pointers | 3 | 2.6 min (user, sim) | 2.9 min (user, sim) | none |
 | switches, DC and AC sweeps | not run (no row) | up to 1.1 min | | none |
 | step, DAC and comparator, two conversions | not run (no row) | 16.1 min (sim) | | none |
 | bias, start-up | 12 | under 0.1 min | | 0.2 min |
