@@ -282,9 +282,12 @@ present circuit unless a row says otherwise.
        the cell is unchanged.
      - ramp deck, both samples at each corner; offset deck.
 
-       Run (sim ramp, ss_cold, no mismatch, extracted): vbp 41.2 mV low at the first strobe, both
-       conversions of x = 128.25 gave 128. The drawn switches gave +2.49 mV in the same run
-       (``doc/failures/comparator.md``). Listed as ``awasar:spec:first_strobe_bias``.
+       CI of 942277e (extracted): vbp 54 to 89 mV low at the first strobe in the mismatch
+       samples, whose first codes all equal their repeats; at ff_hot without mismatch the first
+       code came out 127 against 128 (own row ``first_code_repeat_nominal``, from the agreement
+       bench's ramp). The drawn switches gave +2.49 mV at ss_cold (sim ramp,
+       ``doc/failures/comparator.md``). Listed as ``awasar:spec:first_strobe_bias`` and
+       ``awasar:spec:first_code_repeat_nominal``.
    * - 28
      - forward_bias never reaches the floor clamp.
      - serious
@@ -294,7 +297,7 @@ present circuit unless a row says otherwise.
        a series PMOS that chokes at the floor (``doc/failures/floor_clamp.md``).
      - trim deck at every corner and supply and temperature point.
 
-       Runs (sim trim, extracted): the first clamp let 0.465 V through at ss 1.08 V 0 C with the
+       Runs (sim trim, and CI of 942277e, extracted): the first clamp let 0.465 V through at ss 1.08 V 0 C with the
        well 0.123 V below the floor; the new one holds the forward bias to 0.357 V at worst (ff
        1.32 V 0 C), with the well within 0.032 V of the floor.
    * - 29
@@ -368,7 +371,8 @@ present circuit unless a row says otherwise.
        Hand runs (``doc/failures/integration.md``, extracted): sample 1 at ff_hot converts with
        every code floor(x), and the no-mismatch run at ff_hot, which gave codes one below floor(x)
        with plain trap, now gives floor(x); the four runs that both settings finish took 5% more
-       CPU with damping.
+       CPU with damping. CI of 942277e: all ten ramps and the three agreement ramps ran to their
+       end, 0.25 LSB in every mismatch sample and wake 1.3443 to 1.3446 us.
    * - 36
      - CI took 203 CPU-minutes before the model, agreement and flow benches.
      - serious
@@ -378,6 +382,6 @@ present circuit unless a row says otherwise.
        trims.
      - ``.ci/run`` on a clean clone, timed (``doc/bench_times.md``).
 
-       The clean-clone CI of ebd23af, with the model, agreement and flow benches in and before
-       these changes, took 317 CPU-minutes on a machine shared with other runs. The DAC change
-       took 30% off the first 700 ns of the ramp at tt.
+       The clean-clone CI of 942277e took 275 CPU-minutes and 39.5 minutes on 8 cores, over the
+       bound; the DAC change took 30% off the first 700 ns of the ramp at tt, and the review's
+       repairs added about as much as the levers saved. Listed as ``cpu_budget``.

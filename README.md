@@ -26,55 +26,57 @@ SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
 The comparator is drawn (`make layout`) and every awasar row simulates it as extracted from its
 layout, with the other blocks as schematics. "CI" is the `signoff run` of one `.ci/run` on a clean
-clone of 7dafee1, whose comparator, trim loop and decks are the present ones. Since then the DAC's
-sampling gates have doubled in width and the controller's wake flops moved to the gated wake clock,
-so the rows that these touch were run again with `signoff sim signoff/awasar.toml BENCH --corner
-CORNER` ("sim") on the present circuits. Open rows are listed, with their reasons, in
-`signoff/pending`.
+clone of 942277e, whose circuits, decks and rows are the present ones. Open rows are listed, with
+their reasons, in `signoff/pending`.
 
 | Row | Limit | Result | View | Run |
 |---|---|---|---|---|
-| ramp_typical, worst code error at tt | 1.5 LSB | 0.25 LSB, met | extracted | sim ramp, tt |
-| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 LSB in five of the six runs; ff_hot sample 1 stopped with "timestep too small" at 1.4165 us | extracted | sim ramp at each corner |
-| wake_time, release to first valid code | 2 us | 1.3444 to 1.3446 us in the same five runs | extracted | sim ramp at each corner |
-| active_power_analog at tt, 25 MS/s | 1.2 mW | 0.611 mW, met | extracted | ramp of sim agreement, tt |
-| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.205 uA, met | extracted | sim pd |
-| offset_trimmed, sigma of 30 samples | 4 mV | 2.34 mV at tt and 2.54 mV at ff_hot; at ss_cold one of 30 searches left comp undecided (2.08 mV over the other 29) | extracted | CI and sim offset |
-| offset_trimmed_mean (own row) | ±0.5 mV | 0.558 mV at tt, 0.427 mV at ff_hot, 0.773 mV over 29 at ss_cold | extracted | CI and sim offset |
-| forward_bias | 0.4 V | 0.239 V at worst, met | extracted | CI |
-| loop_stability | 45 deg | 48.05 deg at worst over 46 of 48 cases; at ff 1.32 V 0 C the bench stops because one ac analysis does not land on the pinned operating point | extracted | sim loop of both configurations |
-| trim_gain_residual (own row), offset/(1 + T) | 0.5 mV | 0.13 mV at worst over the same 46 cases | extracted | sim loop |
-| trim_direction (own row), residual over offset, 5 to 60 mV | 0.5 | 0.205 at worst, met | extracted | CI |
-| trim_residual (own row), ±40 mV at the hold instant | 1 mV | 2.15 mV at worst (ss_cold 1.08 V 105 C), missed (0.82 mV on the schematic) | extracted | CI |
-| bias_startup | 400 ns | 166.7 ns at worst, met | schematic | CI |
-| latch_speed (own row), 0.5 mV | 0.8 ns | 0.777 ns at tt and 0.635 ns at ff_hot, met; 1.248 ns at ss_cold, missed | extracted | sim latch |
-| latch_trip, latch_decisions, latch_undefined, latch_reset (own rows) | ±0.1 mV, 0, 0, 0 | 0 to 0.045 mV and no failed strobe at the three corners, met | extracted | sim latch |
-| preamp_settling (own row) | 0.2 ns | 0.217 ns at tt, 0.281 ns at ss_cold, missed; 0.161 ns at ff_hot | extracted | sim latch |
-| late_decision (own row) | 0 | 0, met | schematic | CI |
-| logic_reset, ready_window, codes_after_window | | 0, 1400 and 0, met | RTL | CI |
-| comparator DRC and LVS | | no violation, devices and ports match | drawn | CI of `signoff/comparator.toml` |
-| lu_b, wide_metal_spacing (own rows, `tools/layout_rules.py`) | 0 | 0 and 0, met | drawn | CI of `signoff/comparator.toml` |
-| trim_drift at 105 C (stretch) | 1 mV | 0.372 mV at worst, met | extracted | CI |
-| ramp_40msps (stretch) | 1.5 LSB | 0.25 LSB at tt and ff_hot, 8.25 LSB at ss_cold, with the first cut's sampling gates | extracted | CI of 7dafee1 |
-| model_sndr, near-Nyquist full-scale sine | 46 dB | 49.58 dB at tt, 47.89 dB at ss_cold, 49.51 dB at ff_hot | model, from block simulations on the extracted core | sim model |
-| model_agreement, 16-point ramp, model against transistors | 1 LSB | 0 LSB at tt and ss_cold, 1 LSB at ff_hot | model and extracted | sim agreement |
-| logic_bench, controller against its reference model | 0 | 0 failures in 180 wakes, met | RTL | sim logic |
-| flow_violations, flow_setup_slack (slow), flow_hold_slack (fast) | 0, 0 ns, 0 ns | 0, 0.4935 ns, 0.0755 ns, met | routed | sim flow |
-| active_power_logic, 25 MS/s at typical | 1.2 mW | 0.458 mW, met | routed, gate-level activity | sim flow |
-| active_power_mw (goal), analog plus logic | 1.2 mW | 1.069 mW, met | extracted and routed | sim agreement and sim flow |
+| ramp_typical, worst code error at tt | 1.5 LSB | 0.25 LSB, met | extracted | CI |
+| ramp, two mismatch samples a corner | 1.5 LSB | 0.25 LSB in all six runs, met | extracted | CI |
+| wake_time, release to first valid code | 2 us | 1.3443 to 1.3446 us, met | extracted | CI |
+| first_strobe_bias (own row), vbp at the first strobe after ready | ±1 mV | -54 to -89 mV, missed | extracted | CI |
+| first_code_repeat, first_code_repeat_nominal (own rows) | 0 | 0 in every mismatch sample; -1 at ff_hot without mismatch, missed | extracted | CI |
+| ramp_ff_hot_nominal (own row), the agreement bench's ramp | 1.5 LSB | 0.75 LSB (the first code), met | extracted | CI |
+| active_power_analog at tt, 25 MS/s | 1.2 mW | 0.614 mW, met | extracted | CI |
+| pd_current at tt, into vdd, vref and vcm | 1 uA | 0.205 uA, met | extracted | CI |
+| offset_trimmed, sigma of 30 samples | 4 mV | 1.58 to 1.65 mV, met (untrimmed 4.08 to 5.74 mV) | extracted | CI |
+| offset_trimmed_mean (own row) | ±0.5 mV | -0.070 mV at tt, met | extracted | CI |
+| forward_bias, trims within and beyond the range | 0.4 V | 0.357 V at worst, met | extracted | CI |
+| floor_reached (own row), well less floor | ±0.1 V | -0.032 to +0.028 V, met | extracted | CI |
+| loop_stability, both configurations | 45 deg | 50.2 deg at worst, 48 of 48 cases, met | extracted | CI |
+| coarse_loop_stability (own row) | 45 deg | 60.0 deg at worst, met | extracted | CI |
+| trim_gain_residual (own row), offset/(1 + T) | 0.5 mV | 0.131 mV at worst, met | extracted | CI |
+| trim_residual (own row), ±40 mV at the hold instant | 1 mV | 0.647 mV at worst, met | extracted | CI |
+| trim_direction, trim_direction_typical (own rows) | 0.5 | 0.129 and 0.079, met | extracted | CI |
+| bias_startup | 400 ns | 193 ns at worst, met | schematic | CI |
+| bias_startup_off, bias_current_min, bias_current_max (own rows) | 1%, 5 to 35 uA | 1.2e-6, 7.02 to 29.4 uA, met | schematic | CI |
+| latch_speed (own row), 0.5 mV | 0.8 ns | 0.665 ns at ff_hot; 0.837 ns at tt and 1.548 ns at ss_cold, missed | extracted | CI |
+| latch_trip, latch_decisions (own rows) | ±0.1 mV, 0 | +0.175 to +0.20 mV and 4 wrong decisions at each corner, missed | extracted | CI |
+| latch_undefined, latch_reset (own rows) | 0, 0 | 0 and 0, met | extracted | CI |
+| preamp_settling (own row) | 0.2 ns | 0.166 ns at ff_hot; 0.227 ns at tt and 0.297 ns at ss_cold, missed | extracted | CI |
+| late_decision, pointer_margin (own rows) | 0, 0 ns | 0, and 0.113 ns at worst, met | schematic | CI |
+| logic_bench, logic_reset, ready_window, codes_after_window | 0, 0, 1400, 0 | met | RTL | CI |
+| flow_violations, flow_setup_slack (slow), flow_hold_slack (fast) | 0, 0 ns, 0 ns | 0, 0.4935 ns, 0.0755 ns, met | routed | CI |
+| active_power_logic, 25 MS/s at typical | 1.2 mW | 0.458 mW, met | routed, gate-level activity | CI |
+| active_power_mw (goal), analog plus logic | 1.2 mW | 1.072 mW, met | extracted and routed | CI |
+| model_sndr, model_sndr_ss_cold (own row) | 46 dB | 47.87 dB at ss_cold, 49.62 dB at best, met | model, from block simulations on the extracted core | CI |
+| model_agreement, ramp, model against transistors | 1 LSB | 1 LSB at ff_hot (the first code), met | model and extracted | CI |
+| comparator DRC, LVS, lu_b, wide_metal_spacing | | no violation, met | drawn | CI of `signoff/comparator.toml` (SIGNOFF PASS) |
+| trim_drift at 105 C (stretch) | 1 mV | 0.424 mV at worst, met | extracted | CI |
+| ramp_40msps (stretch) | 1.5 LSB | 0.25 LSB at tt, 0.75 LSB at ff_hot, 6.25 LSB at ss_cold | extracted | CI |
 
 The model's SNDR at ss_cold was 44.87 dB with the first cut's sampling gates, whose resistance
 near 0.55 V distorted the sine (`doc/failures/model.md`). The gates are now twice as wide, which
-the ramp at ss_cold took without a change of code (0.25 LSB). At ff_hot with no mismatch the
-transistor ramp gives codes one below floor(x) for x = 32.25 to 112.25, with the old gates as with
-the new ones, and the model does not, so the agreement there is 1 LSB. That ramp used to stop with
-"timestep too small" at 1.95 us with the old gates and now finishes.
+the ramp at ss_cold took without a change of code (0.25 LSB). With damped trapezoidal
+integration in the ramp deck (`doc/failures/integration.md`) the ramp at ff_hot without mismatch
+gives floor(x) at every point of the 16-step ramp, but its first code after the wake is one low,
+which is the 1 LSB of the agreement there.
 
 The planted polarity fault is judged on trim_direction_typical (own row), the largest residual
 over injected offset in the trim bench's trims of 5 to 60 mV at tt, 1.2 V and 27 C, at most 0.5.
 It reruns one trim run, where trim_direction would rerun twelve. With the fault planted, the trim
 bench gave 4.85 there, and 2.2 to 1442 at the four supply and temperature points of tt
-(`signoff sim signoff/awasar.toml trim --corner tt` on a patched copy, extracted). The loop
+(`signoff sim signoff/awasar.toml trim --corner tt` on a patched copy of the ten-case deck, extracted; the CI's fault run fails the row with the fifteen-case deck). The loop
 bench was not kept as its judge, because with the fault some of its operating points fail outright,
 and a ramp at tt with the fault still gave 1.25 LSB. The sampling-gate fault is judged on
 model_sndr_ss_cold, the model's SNDR at the slow corner alone, for the same reason.

@@ -153,21 +153,29 @@ strobe costs about a hundred points at reltol 1e-4.
 
 ## Where the budget stands
 
-One `.ci/run` on a clean clone of 7dafee1, with the present circuits and decks, took 38 minutes on
-8 cores and 213 CPU-minutes (12,794 s of user time by `/usr/bin/time` around `.ci/run`), over the
-200 CPU-minute bound. The CI of 4946e2b had taken 268. Read off the run folders of 7dafee1:
+One `.ci/run` on a clean clone of 942277e took 39.5 minutes on an otherwise idle 8-core machine and
+275 CPU-minutes (16,471 s of user time by `/usr/bin/time` around `.ci/run`), over the 200
+CPU-minute bound. The CI of ebd23af, with the model, agreement and flow benches in and the DAC
+still as 512 units, took 317 CPU-minutes, but on a machine shared with six to eight other runs, so
+the two are not comparable. The CI of 7dafee1, before those benches, took 213. Read off the run
+folders of 942277e (the gap between each deck and its log, with eight runs at a time):
 
-| Bench | Runs | Minutes | Before (4946e2b) |
+| Bench | Runs | Minutes | 7dafee1 |
 |---|---|---|---|
-| ramp | 10 | 94.5 | 111 |
-| offset | 90 | 42.7 | 73 |
-| trim | 12 | 15.9 | 36 |
-| hold | 3 | 15.6 | 22 |
-| polarity fault, trim bench at its 12 points | 12 | 15.4 | 1 (loop bench) |
-| loop, awasar and comparator | 24 | 19.7 | 16 |
-| latch | 3 | 4.2 | 3 |
-| pd, bitcells, bias and the logic | 17 | 4.5 | 5 |
+| ramp (17 conversions, damped trap, one capacitor a bit) | 10 | 100.1 | 94.5 |
+| offset | 90 | 44.8 | 42.7 |
+| trim (fifteen cases, gear at reltol 1e-3) | 13 | 30.9 | 15.9 |
+| loop, awasar and comparator (six cases with the coarse phase) | 24 | 21.0 | 19.7 |
+| hold | 3 | 19.1 | 15.6 |
+| bit cells (two conversions on the clock generator's strobe) | 3 | 7.9 | in the 4.5 below |
+| latch | 3 | 4.8 | 4.2 |
+| polarity fault, trim bench at tt alone | 1 | 2.6 | 15.4 |
+| pd and bias | 13 | 2.8 | 4.5, with the bit cells and the logic |
 
-The ramp is close to half of it, and it is set by the Newton iterations on about 740 transistors
-at some 25,000 time points a run. A 2-core machine would need close to two hours. This is open
-and listed as `cpu_budget` in `signoff/pending`.
+The agreement and model benches, whose decks run in their own folders, the flow, the faults of
+the logic and the layout, the build and the tests take the remaining 40 or so minutes, most of it
+the agreement bench's three ramps. Each ramp took 9.3 to 10.7 minutes with eight runs on the
+machine. The levers taken since 7dafee1 (one capacitor a bit, faults on one-run rows) saved about
+30 minutes, and the repairs of the review (damping, the first code's conversion, the trim's floor
+cases on gear, the coarse loop's cases and the bit cells on kit flops) added about as much. This is
+open and listed as `cpu_budget` in `signoff/pending`.

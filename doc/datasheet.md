@@ -36,6 +36,9 @@ ones. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff
 - The inputs are sampled on the capacitor arrays (2.2 pF a side) through the sampling gates. The
   benches drive each input through 100 ohm, and the figures below assume that source.
 - After pd falls, the first valid code comes 1.344 us later. Codes before ready are not given.
+- The first code after each wake is decided while vbp, the preamplifier's bias, is still 54 to
+  89 mV low after the end of the trim (CI of 942277e). At ff_hot without mismatch it came out one
+  LSB low. Discard the first code after ready until this is repaired.
 - The held trim stays within 0.5 mV of its trimmed value for about 1400 clocks at 1.32 V and 105 C,
   so ready falls 1400 clocks after it rose and the conversions stop. The macro must then be woken
   again (pd high, then low).
@@ -71,33 +74,30 @@ phase pulls the wells down from about 0.42 us, the fine loop through the average
 ## Trim range
 
 The trim bench injects an offset in series with one input and trims it with the controller's 250
-trim clocks, at vdd 1.08 and 1.32 V and at 0 and 105 C (sim trim at each corner, extracted core). The
-table gives, for each corner, the residual offset read 40 ns after ready at the worst of the four
-points, for each injected offset of either sign, read from the run logs.
+trim clocks, at vdd 1.08 and 1.32 V and at 0 and 105 C (trim runs of the CI of 942277e, extracted
+core). The table gives, for each corner, the residual offset read 40 ns after ready at the worst of
+the four points, for each injected offset of either sign, read from the run logs.
 
 | Injected offset | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | 0.53 mV | 0.48 mV | 0.36 mV |
-| +1 mV / −1 mV | 0.65 / 0.48 mV | 0.44 / 0.39 mV | 0.39 / 0.30 mV |
-| +5 mV / −5 mV | 0.81 / 0.77 mV | 0.51 / 0.88 mV | 1.03 / 0.39 mV |
-| +40 mV / −40 mV | 1.45 / 1.10 mV | 1.83 / 2.15 mV | 1.02 / 1.04 mV |
-| +60 mV / −60 mV | 3.75 / 2.61 mV | 2.47 / 2.09 mV | 10.3 / 8.2 mV |
-| largest offset trimmed within 1 mV at all four points | ±5 mV | ±5 mV | ±1 mV (−5 mV, but +5 mV leaves 1.03 mV) |
+| 0 | 0.17 mV | 0.16 mV | 0.19 mV |
+| +1 mV / −1 mV | 0.28 / 0.03 mV | 0.34 / 0.06 mV | 0.29 / 0.10 mV |
+| +5 mV / −5 mV | 0.49 / 0.32 mV | 0.65 / 0.43 mV | 0.55 / 0.22 mV |
+| +40 mV / −40 mV | 0.50 / 0.32 mV | 0.62 / 0.54 mV | 0.63 / 0.24 mV |
+| +60 mV / −60 mV | 0.55 / 1.02 mV | 0.87 / 1.16 mV | 0.90 / 0.19 mV |
+| largest offset trimmed within 1 mV at all four points | ±40 mV (+60 mV too) | ±40 mV | ±60 mV |
 
-The ±40 mV trims miss the 1 mV that the plan gives them on the extracted core
-(own row `trim_residual`, listed in `signoff/pending`), and ±60 mV lies beyond the range.
-
-The offsets of the comparator itself are a few millivolts (below), so the trim works well inside
-this range. The largest source-to-well forward bias over every case was 0.194 V at tt, 0.239 V at ss_cold
-and 0.163 V at ff_hot, against the specification's 0.4 V.
+Offsets of 150 and 300 mV of either sign lie far beyond the range. There the well runs onto the
+floor clamp, which holds it within 0.032 V of the floor, and the largest source-to-well forward
+bias over every case was 0.357 V (ff 1.32 V 0 C), against the specification's 0.4 V.
 
 ## Offset
 
-Over 30 mismatch samples at each corner the trimmed offset has a sigma of 2.34 mV at tt (4.45 mV
-before the trim), 2.54 mV at ff_hot (5.76 mV) and 2.08 mV at ss_cold over the 29 samples whose
-search resolved (3.30 mV), against the specification's 4 mV (sim offset at each corner, extracted
-core; tt again in sim offset on the present circuits, the same figures). The trimmed mean is
-0.558 mV at tt, 0.427 mV at ff_hot and 0.773 mV at ss_cold, and its cause is not located yet.
+Over 30 mismatch samples at each corner the trimmed offset has a sigma of 1.59 mV at tt (4.41 mV
+before the trim), 1.58 mV at ss_cold (4.08 mV) and 1.65 mV at ff_hot (5.74 mV), against the
+specification's 4 mV (offset runs of the CI of 942277e, extracted core). The trimmed mean is
+-0.070 mV at tt, -0.157 mV at ss_cold and -0.024 mV at ff_hot (sim offset at each corner on the
+same circuits).
 
 ![Offset before and after the trim, 30 samples at tt](offset_histogram.png)
 
@@ -158,8 +158,8 @@ strobe enable and valid) and the clock tree.
 
 ## Area
 
-The comparator core is drawn (`make layout`, picture below) and measures 47,499 um²
-(`comparator.area_um2` of `signoff run signoff/comparator.toml` in the CI of 07c6214). The routed
+The comparator core is drawn (`make layout`, picture below) and measures 52,133 um²
+(`comparator.area_um2` of `signoff run signoff/comparator.toml` in the CI of 942277e). The routed
 controller has a core of 9,859 um² (sim flow, 41% used). The rest of the macro is not drawn. Its
 schematic holds about 0.0051 mm² of cmim (both DAC arrays 0.0026 mm² and the vref decoupling
 0.0025 mm², summed from the capacitor sizes in `cells/`). With the DAC's switches and the clock
