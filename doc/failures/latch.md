@@ -50,3 +50,14 @@ circuit takes 0.750 ns at ss_cold, so the gap is the drawn wiring.
 Most of the latch power is the contention between the clocked tail and XM3 and XM4 at the start
 of each strobe. Halving the tail took it from 150 to 130 uW at tt on the schematic for 9 ps at
 ss_cold, and delaying the tail by two gates gave 132 uW for 30 ps.
+
+## Trip point moved by the floor clamp's re-route
+
+Adding the floor clamp's series devices and XCL to the trim cell made the channel router re-route
+the whole core (52,133 um²). The latch bench then gave a trip point of +0.19, +0.175 and +0.20 mV at
+tt, ss_cold and ff_hot, 4 wrong decisions at each corner, and 0.837 and 1.548 ns for 0.5 mV at tt and
+ss_cold (`signoff sim signoff/awasar.toml latch --corner X` and the clean-clone CI of 942277e,
+extracted). The extracted netlist couples da to the done gate's inner node by 120 aF against 25 aF
+for db, and db to clear_b by 86 aF against 12.5 aF for da to set_b, which is about 0.2 mV at the
+comparator input. No placement change has been tried. The rows are open until the core is drawn by
+hand.
